@@ -1,0 +1,149 @@
+comparator offset after auto-zero, dac as source
+
+.param lpmode=0
+.param period={1u + 9u*lpmode}
+.param veb1_level=0.62
+.param vref_level=0.57
+.csparam period={period}
+.csparam veb1_level={veb1_level}
+.csparam supply={vdd}
+
+* supply
+Vdd vdd 0 {vdd}
+
+* pnp nodes and reference, each through about the pnp impedance
+Vveb1 veb1_source 0 {veb1_level}
+Rveb1 veb1_source veb1 13k
+Vveb2 veb2_source 0 {veb1_level}
+Rveb2 veb2_source veb2 13k
+Vvref vref_source 0 {vref_level}
+Rvref vref_source vref 13k
+
+* PTAT bias stand-in: a PTAT voltage across a kit resistor, mirrored into IB
+Bptat ptat 0 v=0.073*(temper+273.15)/300.15
+Vptat_sense ptat_return 0 0
+Xptat_r ptat ptat_return 0 sky130_fd_pr__res_high_po w=0.35 l=73.3
+Fbias vdd ib Vptat_sense 1
+Rbias vdd ib 20meg
+
+* control sequence, 1 ns edges
+Vsample sample_in 0 pwl(0 {vdd} {3*period} {vdd} {3*period+1n} 0)
+Vtoprst toprst_in 0 pwl(0 {vdd} {2*period} {vdd} {2*period+1n} 0)
+Vaz1 az1_in 0 pwl(0 {vdd} {2.5*period} {vdd} {2.5*period+1n} 0)
+Vaz2 az2_in 0 pwl(0 {vdd} {3*period} {vdd} {3*period+1n} 0)
+Vlatch latch_in 0 pwl(0 0 {3.5*period} 0 {3.5*period+1n} {vdd})
+Vlp lp_in 0 {lpmode*vdd}
+Vbits bits_in 0 0
+
+* kit buffers on every logic input
+Xbuf_sample sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+Xbuf_toprst toprst_in 0 0 vdd vdd toprst sky130_fd_sc_hd__buf_2
+Xbuf_az1 az1_in 0 0 vdd vdd az1 sky130_fd_sc_hd__buf_2
+Xbuf_az2 az2_in 0 0 vdd vdd az2 sky130_fd_sc_hd__buf_2
+Xbuf_latch latch_in 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
+Xbuf_lp lp_in 0 0 vdd vdd lp sky130_fd_sc_hd__buf_2
+Xbuf_b9 bits_in 0 0 vdd vdd b9 sky130_fd_sc_hd__buf_2
+Xbuf_b8 bits_in 0 0 vdd vdd b8 sky130_fd_sc_hd__buf_2
+Xbuf_b7 bits_in 0 0 vdd vdd b7 sky130_fd_sc_hd__buf_2
+Xbuf_b6 bits_in 0 0 vdd vdd b6 sky130_fd_sc_hd__buf_2
+Xbuf_b5 bits_in 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_2
+Xbuf_b4 bits_in 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
+Xbuf_b3 bits_in 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+Xbuf_b2 bits_in 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+Xbuf_b1 bits_in 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+Xbuf_b0 bits_in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+
+* device under test
+Xdac vdd 0 veb1 veb2 vref vcm top sample toprst b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 ragtempsense_dac
+Xcmp vdd 0 top inn vcm ib az1 az2 toprst latch lp dec ragtempsense_comparator
+Xdec_load dec 0 0 vdd vdd dec_out sky130_fd_sc_hd__buf_2
+
+* Tighten the charge tolerance to 1e-16 C, because with the default 1e-14 C the result
+* moved by up to 60 uV with the time step on the floating TOP and storage nodes.
+.option chgtol=1e-16
+
+.control
+set num_threads=1
+save top dec xcmp.out1p xcmp.out1n
+
+* timing of one step
+let t_stop = 4*period - 5n
+let t_store = 2.5*period - 2n
+let t_top = 3.5*period - 1n
+let t_decide = 4*period - 10n
+let t_step = period/50
+set t_stop = "$&t_stop"
+set t_store = "$&t_store"
+set t_top = "$&t_top"
+set t_decide = "$&t_decide"
+set t_step = "$&t_step"
+set supply = "$&supply"
+set veb1_level = "$&veb1_level"
+
+* check the bracket ends
+* Every step reruns the sequence up to the B9 decision, with every bit 0, and moves only the
+* VEB2 source by alter. No step resets the circuit, so all steps see one mismatch draw, and
+* same_chip_uv compares the stage 1 storage voltage of the first and the last step.
+* No measure is expected to fail.
+set span = 5m
+let level = $veb1_level + $span
+alter vveb2 dc = $&level
+tran $t_step $t_stop
+let stored = v(xcmp.out1p) - v(xcmp.out1n)
+meas tran stored_first find stored at=$t_store
+meas tran dec_high find v(dec) at=$t_decide
+meas tran top_high find v(top) at=$t_top
+set stored_first = "$&stored_first"
+set dec_high = "$&dec_high"
+set top_high = "$&top_high"
+let level = $veb1_level - $span
+alter vveb2 dc = $&level
+tran $t_step $t_stop
+meas tran dec_low find v(dec) at=$t_decide
+meas tran top_low find v(top) at=$t_top
+let gain_top = ($top_high - top_low)/(2*$span)
+let bracket = ($dec_high lt $supply/2) and (dec_low gt $supply/2)
+set gain_top = "$&gain_top"
+set bracket = "$&bracket"
+echo "bracket ends: DEC $&dec_low at low, $dec_high at high, TOP gain $gain_top"
+
+* bisect the VEB2 offset, 10 steps down to 10 uV
+let low = -$span
+let high = $span
+set low = "$&low"
+set high = "$&high"
+let step = 0
+set step = "$&step"
+while ($step lt 10) and $bracket
+  let middle = ($low + $high)/2
+  let level = $veb1_level + middle
+  set middle = "$&middle"
+  alter vveb2 dc = $&level
+  tran $t_step $t_stop
+  meas tran dec_middle find v(dec) at=$t_decide
+  if dec_middle gt $supply/2
+    set low = "$middle"
+  else
+    set high = "$middle"
+  end
+  let step = $step + 1
+  set step = "$&step"
+  echo "step $step: VEB2 offset $middle V, DEC $&dec_middle"
+end
+let stored = v(xcmp.out1p) - v(xcmp.out1n)
+meas tran stored_last find stored at=$t_store
+
+* report at TOP
+let offset_mv = 1000*$gain_top*($low + $high)/2
+* An offset outside the span fails the row with 99 mV.
+if $bracket eq 0
+  let offset_mv = 99
+  echo "offset outside the searched span"
+end
+let same_chip_uv = 1e6*(stored_last - $stored_first)
+echo "offset_mv = $&offset_mv"
+echo "same_chip_uv = $&same_chip_uv"
+echo "top_gain = $gain_top"
+echo "clock period $&period s"
+.endc
+.end

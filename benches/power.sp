@@ -1,0 +1,72 @@
+ragtempsense supply power, whole macro with the control as kit-cell transistors
+
+.include cells/ragtempsense_analog.spice
+.include cells/ragtempsense.spice
+.include build/synth/ragtempsense_control_gates.spice
+.include iptat.inc
+
+* clock period by mode
+.param tclk = {1e-6 + 9e-6*lpmode}
+
+* run length: two conversions, the second measured
+.tran {tclk/100} {32.6*tclk}
+
+* parameters as nodes for the control block
+Vparam_vdd param_vdd 0 {vdd}
+Vparam_tclk param_tclk 0 {tclk}
+
+* supply
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 1
+
+* host inputs through a source impedance
+Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+Rclk clk_src clk 100
+Vstart start_src 0 pwl(0 0 {2*tclk} 0 {2*tclk+2n} {vdd})
+Rstart start_src start 100
+Vmode mode_src 0 {lpmode*vdd}
+Rmode mode_src mode 100
+
+* macro
+Xmacro vdd 0 clk start mode code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done ragtempsense
+
+* host load on the outputs
+Ccode9 code9 0 10f
+Ccode8 code8 0 10f
+Ccode7 code7 0 10f
+Ccode6 code6 0 10f
+Ccode5 code5 0 10f
+Ccode4 code4 0 10f
+Ccode3 code3 0 10f
+Ccode2 code2 0 10f
+Ccode1 code1 0 10f
+Ccode0 code0 0 10f
+Cdone done 0 10f
+
+.control
+save param_vdd param_tclk i(Vsupply) v(xmacro.xanalog.xcore.ptat) v(iptat_replica) i(viptat_replica) code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
+run
+let tclk_v = v(param_tclk)[0]
+let vdd_v = v(param_vdd)[0]
+
+* second conversion, cycles 0 to 13 from 18.5 T
+let tfrom = 18.5*tclk_v
+let tto = 32.5*tclk_v
+meas tran current avg i(Vsupply) from=$&tfrom to=$&tto
+let tread = 32.2*tclk_v
+meas tran done_seen find v(done) at=$&tread
+let code_bits = (512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/vdd_v
+meas tran code find code_bits at=$&tread
+let iptat = 1e6 * v(xmacro.xanalog.xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
+meas tran iptat_ua find iptat at=$&tread
+let power = -1e6*current*vdd_v
+* void the figure when the core rests outside its current window
+if (iptat_ua < 0.5) | (iptat_ua > 2)
+  let power = 1e6
+end
+echo "power_uw = $&power"
+echo "code = $&code"
+echo "done_v = $&done_seen"
+echo "iptat_ua = $&iptat_ua"
+.endc
+.end

@@ -1,0 +1,57 @@
+ragtempsense core start-up on a 10 us supply ramp
+.include iptat.inc
+
+* supply ramp
+Vramp supply 0 dc {vdd} pwl(0 0 10u {vdd})
+Rsupply supply vdd 10
+
+* core
+Xcore vdd 0 veb1 veb2 ibuf ibcmp ragtempsense_core
+
+* bias loads, diodes like the buffer and comparator inputs
+XLOADBUF ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLOADCMP ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DAC input capacitance, 4.8 pF on each pnp node to a top plate held near VCM
+XCIN1 veb1 top sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+XCIN2 veb2 top sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+Vtop topsource 0 0.8
+Rtop topsource top 1k
+
+.control
+* solve the operating point at full supply
+save v(xcore.ptat) v(veb1) v(veb2) v(iptat_replica) i(viptat_replica)
+op
+let iptat_ua = 1e6 * v(xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
+let veb1_op = v(veb1)
+let veb2_op = v(veb2)
+echo "iptat_ua = $&iptat_ua"
+echo "veb1_op_v = $&veb1_op"
+echo "veb2_op_v = $&veb2_op"
+set iptat_op = "$&iptat_ua"
+set veb1_op = "$&veb1_op"
+set veb2_op = "$&veb2_op"
+
+* ramp the supply from zero
+echo "ramping the supply"
+tran 20n 50u 0 50n
+
+* find the last time outside the band around the operating point
+let iptat = 1e6 * v(xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
+let outside = (abs(iptat / $iptat_op - 1) gt 0.01) or (abs(v(veb1) - $veb1_op) gt 0.5e-3) or (abs(v(veb2) - $veb2_op) gt 0.5e-3)
+let last = length(time) - 1
+let settle_us = (vecmax(outside * time) - 10e-6) * 1e6
+if settle_us lt 0
+  let settle_us = 0
+end
+let iptat_end = iptat[last]
+echo "iptat_ua = $&iptat_end"
+
+* fail on a current outside 0.5 to 2 uA or a run that ends outside the band
+if ($iptat_op lt 0.5) or ($iptat_op gt 2) or (iptat_end lt 0.5) or (iptat_end gt 2) or (outside[last] gt 0)
+  echo "current outside 0.5 to 2 uA or never settled"
+  let settle_us = 1e6
+end
+echo "settle_us = $&settle_us"
+.endc
+.end

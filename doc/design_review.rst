@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the requirements, with each
+finding worked through as a concrete case. This table keeps every finding, the fix that the
+design carries, and the test or run that covers it. "Not covered yet" means that the part which
+would show the case is not built, and the case is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - A pfet_01v8 input pair on V_EB2 = 0.70 V at ss, 0 C, 1.62 V leaves its tail at most
+       10 mV, and a branch that stacks a PMOS diode on an NMOS diode needs more than 1.62 V.
+     - NMOS input pairs in the buffer and preamplifiers, no branch with two diodes.
+     - ``headroom`` bench at ss_cold over 40 samples (row saturation_margin); ``buffer_loop``
+       at ss_cold in both modes.
+   * - R2
+     - high
+     - A core whose start-up fails rests at femtoamps, and a settling time taken against the
+       run's own end value then reads 0 us.
+     - Static start-up branch. Settling is judged against the separately solved operating point,
+       and every bench that holds the core prints ``iptat_ua`` and voids its figures outside
+       0.5 to 2 uA.
+     - ``startup`` bench (row startup). The planted fault that disconnects the start-up branch
+       is not built yet.
+   * - R3
+     - high
+     - VREF reaches V_EB2 through the bits that are on and C_in, a positive loop that costs up to
+       10 degrees at top code, and a bench that feeds IN from a source hides it.
+     - Buffer designed for 60 degrees with the path. The loop bench holds the core's pnp node on
+       the buffer input and the DAC's VEB2.
+     - ``buffer_loop`` at every corner in both modes (row buffer_phase_margin);
+       ``conversion`` prints VREF's overshoot after B9.
+   * - R4
+     - high
+     - LATCH was never lowered after the B0 decision, so the next B9 decision reused the old B0.
+     - LATCH is low at cycle 13 and in idle.
+     - ``conversion`` judges the second of two back-to-back conversions. The logic bench that
+       asserts a LATCH rise before each decision is not built yet.
+   * - R5
+     - high
+     - The preamplifier noise was budgeted at exactly 40 uV at typical, and reaches 45 to 47 uV
+       at ff, 100 C.
+     - Design target 34 uV at typical.
+     - ``noise`` bench at every corner (row preamp_noise).
+   * - R6
+     - medium
+     - CODE took the trial B0 = 1, and DONE changed on the same edge as CODE.
+     - CODE = {B9..B1, DEC}. DONE rises at the falling edge of cycle 13.
+     - ``conversion`` reads CODE while DONE is high (row code_typical). The logic bench with even
+       and odd codes is not built yet.
+   * - R7
+     - medium
+     - V_EB1 recovers from C_in's charge for about 0.6 us after each return to sampling, so run
+       averages bias the reference by 3 to 6 LSB.
+     - V_EB1 is taken when TOPRST falls and V_EB2 at the last LATCH rise.
+     - ``conversion`` (rows code_typical and code_corners).
+   * - R8
+     - medium
+     - START held high through power-up leaves a control with no reset pin in a random state.
+     - The host holds START low during the ramp and for 20 us after VDD reaches 1.62 V.
+       Three low cycles clear CODE.
+     - Not covered yet: the logic reset test and a whole-circuit run with the ramp at ss_cold.
+   * - R9
+     - medium
+     - A MODE or clock change in the middle of a conversion runs fast cycles at quarter bias.
+     - MODE and the clock change only while START is low. MODE is taken in idle.
+     - Not covered yet: the logic bench that asserts LP never changes inside a conversion.
+   * - R10
+     - medium
+     - START falling near cycle 13 could raise DONE with CODE cleared, and 0 looks legal.
+     - Abort has priority over DONE. The back end refuses codes outside 300 to 960.
+     - Not covered yet: the logic bench with START falling in each cycle, and the back end's tests.
+   * - R11
+     - medium
+     - At 4 MHz and 55 degrees the buffer needs 591 ns to settle to 0.02 %, against 500 ns.
+     - GBW of at least 6 MHz, 60 degrees as the design target.
+     - ``buffer_loop`` prints the settling error 400 ns after an MSB step (``settle_error_pct``).
+   * - R12
+     - medium
+     - The error budget used the mean slope, and output offset storage freezes one preamplifier
+       noise sample.
+     - Offset design target 0.3 mV, local slopes, budget of about 1.2 C.
+     - Not covered yet: the model's inaccuracy row.
+   * - R13
+     - medium
+     - Counted by runs, CI came to 180 to 210 CPU-minutes against 150.
+     - Power over one settled conversion, whole-circuit runs from an operating point, faults on
+       short benches.
+     - CI prints each bench's CPU time.

@@ -1,0 +1,1 @@
+"""ragtempsense: build tools, measurements and the temperature back end."""

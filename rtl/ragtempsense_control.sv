@@ -1,0 +1,106 @@
+// ragtempsense conversion control
+
+`timescale 1ns / 1ps
+
+module ragtempsense_control (
+    input  logic       clk,
+    input  logic       start,
+    input  logic       mode,
+    input  logic       cmp,
+    output logic [9:0] code,
+    output logic       done,
+    output logic       sample,
+    output logic       toprst,
+    output logic       az1,
+    output logic       az2,
+    output logic       latch,
+    output logic       lp,
+    output logic [9:0] bits
+);
+
+  localparam logic [3:0] LAST_CYCLE = 4'd13;
+
+  logic       start_meta;
+  logic       start_sync;
+  logic       busy;
+  logic [3:0] cycle;
+  logic [3:0] next_cycle;
+  logic [1:0] low_count;
+  logic       az1_rise;
+  logic       az1_fall;
+  logic       latch_window;
+  logic       done_window;
+  logic       sampling;
+
+  // synchronise start
+  always_ff @(posedge clk) begin
+    start_meta <= start;
+    start_sync <= start_meta;
+  end
+
+  // step cycles 0 to 13, repeat while start is high
+  assign next_cycle = (!busy || cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
+  assign sampling   = !start_sync || next_cycle <= 4'd2 || next_cycle == LAST_CYCLE;
+
+  always_ff @(posedge clk) begin
+    busy  <= start_sync;
+    cycle <= start_sync ? next_cycle : 4'd0;
+  end
+
+  // count idle cycles, clear the code after three
+  always_ff @(posedge clk) begin
+    if (start_sync) low_count <= 2'd0;
+    else if (low_count != 2'd3) low_count <= low_count + 2'd1;
+  end
+
+  // successive approximation register
+  // The decision on the bit under test is on cmp at the rising edge after its latch pulse.
+  always_ff @(posedge clk) begin
+    if (!start_sync) begin
+      bits <= 10'd0;
+      if (low_count == 2'd2) code <= 10'd0;
+    end else if (next_cycle == 4'd3) begin
+      bits <= 10'b10_0000_0000;
+    end else if (next_cycle >= 4'd4 && next_cycle <= 4'd12) begin
+      bits[13-next_cycle] <= cmp;
+      bits[12-next_cycle] <= 1'b1;
+    end else if (next_cycle == LAST_CYCLE) begin
+      code <= {bits[9:1], cmp};
+      bits <= 10'd0;
+    end else begin
+      bits <= 10'd0;
+    end
+  end
+
+  // take the mode in idle and at each return to sampling
+  always_ff @(posedge clk) begin
+    if (!start_sync || next_cycle == LAST_CYCLE) lp <= mode;
+  end
+
+  // sampling and auto-zero phases
+  always_ff @(posedge clk) begin
+    sample   <= sampling;
+    toprst   <= !start_sync || next_cycle <= 4'd1 || next_cycle == LAST_CYCLE;
+    az2      <= sampling;
+    az1_rise <= sampling;
+  end
+
+  // release AZ1 at the falling edge of cycle 2
+  always_ff @(negedge clk) begin
+    az1_fall <= !(busy && cycle == 4'd2);
+  end
+
+  assign az1 = az1_rise & az1_fall;
+
+  // latch and done windows, opened at the next falling edge
+  always_ff @(posedge clk) begin
+    latch_window <= start_sync && next_cycle >= 4'd3 && next_cycle <= 4'd12;
+    done_window  <= start_sync && next_cycle == LAST_CYCLE;
+  end
+
+  // gate the windows with the low clock phase
+  // Both windows change only while clk is high, so the AND cannot glitch.
+  assign latch = latch_window & ~clk;
+  assign done  = done_window & ~clk;
+
+endmodule

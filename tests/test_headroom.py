@@ -1,0 +1,112 @@
+"""Tests of the headroom device finder and its result reader."""
+
+from pathlib import Path
+
+import pytest
+
+from ragtempsense import headroom, netlist
+
+CASE = Path(__file__).parent / "cases" / "netlist" / "mirror.spice"
+
+
+def devices():
+    subcircuits = netlist.read_files([CASE])
+    return netlist.flatten(subcircuits, "mirror", "xm",
+                           {"vdd": "vdd", "vss": "0", "in": "in", "out": "out", "en": "en"})
+
+
+def test_mirror_and_cascode_are_chosen_switch_and_diodes_are_not():
+    chosen = {d.path for d in headroom.bias_devices(devices())}
+    assert chosen == {"xm.xm2", "xm.xm3"}
+
+
+def test_no_bias_device_fails():
+    switch_only = [d for d in devices() if d.path == "xm.xs1"]
+    with pytest.raises(ValueError, match="no mirror"):
+        headroom.bias_devices(switch_only)
+
+
+def result_text(vds2, vdsat2, vds3, vdsat3):
+    lines = []
+    for state in headroom.STATES:
+        lines.append(f"device {state} xm.xm2 {vds2} {vdsat2}")
+        lines.append(f"device {state} xm.xm3 {vds3} {vdsat3}")
+        lines.append(f"iptat {state} 1.02")
+    return "\n".join(lines)
+
+
+def test_margin_is_vds_less_vdsat_for_either_polarity():
+    chosen = headroom.bias_devices(devices())
+    margins, currents = headroom.parse_results(result_text(0.30, 0.10, -0.25, -0.12), chosen)
+    assert margins[("sample", "xm.xm2")] == pytest.approx(0.20)
+    assert margins[("decide", "xm.xm3")] == pytest.approx(0.13)
+    assert currents["sample"] == pytest.approx(1.02)
+
+
+@pytest.mark.parametrize("first, second", [((0.30, 0.10), (0.25, 0.20)),
+                                           ((0.25, 0.20), (0.30, 0.10))])
+def test_worst_is_the_least_margin_in_either_order(first, second):
+    chosen = headroom.bias_devices(devices())
+    margins, _ = headroom.parse_results(result_text(*first, *second), chosen)
+    margin, (_, path) = headroom.worst(margins)
+    assert margin == pytest.approx(0.05)
+    assert path == ("xm.xm3" if second == (0.25, 0.20) else "xm.xm2")
+
+
+def test_missing_device_fails():
+    chosen = headroom.bias_devices(devices())
+    text = "\n".join(line for line in result_text(0.3, 0.1, 0.3, 0.1).splitlines()
+                     if "xm.xm3" not in line)
+    with pytest.raises(ValueError, match="no result for xm.xm3"):
+        headroom.parse_results(text, chosen)
+
+
+def test_garbled_line_fails():
+    chosen = headroom.bias_devices(devices())
+    text = result_text(0.3, 0.1, 0.3, 0.1).replace("0.3 0.1", "0.3 nan?", 1)
+    with pytest.raises(ValueError, match="unreadable"):
+        headroom.parse_results(text, chosen)
+
+
+def test_missing_current_fails():
+    chosen = headroom.bias_devices(devices())
+    text = "\n".join(line for line in result_text(0.3, 0.1, 0.3, 0.1).splitlines()
+                     if not line.startswith("iptat"))
+    with pytest.raises(ValueError, match="no PTAT current"):
+        headroom.parse_results(text, chosen)
+
+
+def test_not_a_number_fails():
+    chosen = headroom.bias_devices(devices())
+    text = result_text(0.3, 0.1, 0.3, 0.1).replace("0.3 0.1", "nan 0.1", 1)
+    with pytest.raises(ValueError, match="unreadable"):
+        headroom.parse_results(text, chosen)
+
+
+LOW_VOLTAGE = Path(__file__).parent / "cases" / "netlist" / "lowvoltage.spice"
+
+
+def low_voltage_choice():
+    subcircuits = netlist.read_files([LOW_VOLTAGE])
+    ports = set()
+    devices = netlist.flatten(subcircuits, "block", "xb",
+                              {"vdd": "vdd", "vss": "0", "out": "out", "en": "en"}, ports)
+    return {d.path for d in headroom.bias_devices(devices, ports)}
+
+
+def test_low_voltage_cascode_mirror_is_found():
+    chosen = low_voltage_choice()
+    assert {"xb.xm.xp1", "xb.xm.xp2", "xb.xm.xpc1", "xb.xm.xpc2"} <= chosen
+
+
+def test_switched_gate_line_inside_a_block_counts():
+    assert "xb.xm.xp3" in low_voltage_choice()
+
+
+def test_switch_across_a_block_boundary_is_a_signal_path():
+    assert "xb.xr.xr1" not in low_voltage_choice()
+
+
+def test_diode_switch_and_start_up_devices_are_left_out():
+    chosen = low_voltage_choice()
+    assert not chosen & {"xb.xm.xpb", "xb.xm.xsw", "xb.xm.xso", "xb.xm.xsu", "xb.xm.xn1"}

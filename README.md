@@ -1,0 +1,89 @@
+# ragtempsense
+
+ragtempsense is a temperature-to-digital macro for SKY130 (sky130A, 1.8 V devices, one supply
+from 1.62 to 1.98 V), made for hotspot monitors on processor and accelerator dies. Two substrate
+pnp_05v5 junctions carry equal PTAT currents, one emitter against eight, so that
+ΔV_EB = V_EB1 − V_EB2 = (kT/q)·ln 8. A single-ended SAR conversion divides ΔV_EB by V_EB2 itself
+and returns a 10-bit code
+
+    code = 6144 · ΔV_EB / V_EB2
+
+with no bandgap anywhere. The input capacitor C_in, six times the DAC's full-scale capacitance,
+samples V_EB1 and then switches its bottom plate to the unbuffered V_EB2 node. Its charge
+C_in·ΔV_EB is balanced by DAC bits driven from the buffered V_EB2, so the buffer's offset reaches
+only the denominator, where the one-point trim at 35 C absorbs it. A Python back end applies that
+trim and returns temperature.
+
+```
+           VEB1 ------------------------------+
+ +--------------+                      +------v--------+  TOP   +--------------+  DEC  +--------------+
+ | core         |  VEB2 (unbuffered) ->| dac           |------->| comparator   |------>| control (SV) |--> CODE[9:0], DONE
+ | PTAT gen,    |--------+------------>| C_in = 6 C_DAC|  VCM   | 2 OOS stages |       | 14-cycle SAR |<-- CLK, START, MODE
+ | mirror, pnps |        |      VREF ->| split 5+5 MIM |<-------| StrongARM    |       |              |
+ +--+--------+--+        |       ^     +-------^-------+        +------^-------+       +------+-------+
+    | IBUF   | IBCMP     v       |             | SAMPLE, TOPRST, B[9:0]|                      |
+    |        |      +----------+ |             +-----------------------+----------------------+
+    +--------|----->| buffer   |-+                      AZ1, AZ2, LATCH, LP (to comparator and buffer)
+             +----->| Miller   |
+        (to comp.)  +----------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+You need these on PATH: ngspice 45 with XSPICE and the Icarus co-simulation library (ivlng),
+Icarus Verilog, Verilator, Yosys with read_slang, Python 3 with the packages in
+`requirements.txt`, and the sky130A PDK under `PDK_ROOT`. The project also needs the sign-off
+command `signoff`, which judges every row of the specification against the benches. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is listed in `signoff/pending`.
+
+Two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make sim` | Builds the control, then converts once at the typical corner at 0, 50 and 100 C and prints each code beside 6144·ΔV_EB/V_EB2 of the same run |
+| `make test` | Runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
+
+`make test` is the test command that CI runs (`.ci/run` installs what it needs first).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | input | Conversion clock, 1 MHz in fast mode, 100 kHz in low-power mode |
+| START | input | Conversions repeat while START is high. START seen low returns the control to idle |
+| MODE | input | 0 is fast mode, 1 is low-power mode (buffer and comparator at quarter bias) |
+| CODE[9:0] | output | Result of the last conversion, valid while DONE is high |
+| DONE | output | High from the falling edge of the last cycle of a conversion to the next rising edge |
+
+A conversion takes 14 clock cycles: three to sample and auto-zero, ten to decide and one to reset.
+The bias generator and sensor core keep their currents in both modes, so one trim serves both.
+
+## Host rules
+
+- Hold START low while VDD ramps and for at least 20 us after VDD reaches 1.62 V, so that the bias
+  has settled before the first conversion.
+- Change MODE or the clock frequency only while START is low, and hold START low for at least three
+  rising clock edges around such a change. A shorter low pulse may not be seen by the START
+  synchroniser, and the conversion in progress then runs with the old bias. The control also takes
+  MODE at every return to sampling, so the bias follows MODE within one conversion in any case.
+- Read CODE while DONE is high. Three clock cycles with START low clear CODE to 0, which the back
+  end refuses as out of range (300 to 960).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One SPICE subcircuit per analog block, and the two levels above them (`ragtempsense_analog`, `ragtempsense`) |
+| `rtl/` | The conversion control in SystemVerilog |
+| `synth/` | The Yosys script that maps the control to sky130_fd_sc_hd |
+| `benches/` | ngspice testbenches, one per bench of the sign-off configuration |
+| `ragtempsense/` | Python: gate-level netlist writer, headroom bench, SPICE reader |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `doc/` | Design review table and design notes |

@@ -1,0 +1,17 @@
+# The buffer_loop bench
+
+The bench holds the core, the inner amplifier of the buffer and the dac. The core's V_EB2 node drives both the amplifier's non-inverting input and the dac's VEB2 input, so the positive path through C_in stays in the loop. The loop is broken at the amplifier output with Tian's double injection (a series voltage source and a shunt current source, both zero at DC), and the loop gain is combined from the two ac runs. The formula was checked against a two-pole test loop with a known gain, where it matched to every printed digit.
+
+## Things that did not work at first
+
+Signoff copies in only the files of listed cells that a deck instantiates. The inner amplifier (ragtempsense_buffer_amp) is not a listed cell, so the first run stopped with an unknown subcircuit. The deck now reads cells/ragtempsense_buffer.spice itself. Signoff still drops the wrapper from that file and keeps the amplifier.
+
+ngspice keeps its vectors per plot, so figures computed after the ac runs were missing after the transient. The deck carries them across in control variables.
+
+## Settling figure
+
+The transient resets TOP, releases it, and then raises B9 alone, with all other bits low. Each logic source has a dc value for the loop-gain operating point (top code, TOP released) and a pwl for the transient, and ngspice takes the dc value for `op` and the time-zero value for `tran`. The error is read 400 ns after the B9 edge in fast mode and 4 us after it in low-power mode, against the value at 2 us or 20 us after it. Runs at reltol 1e-4 and 1e-5 gave the same error within 0.00001 %, so the deck sets no option. The transient runs with a 1 ns step (10 ns in low-power mode), which moves the 400 ns error by less than 0.0002 % against a 0.5 ns step and keeps a run under 10 s of CPU.
+
+## Bias check
+
+iptat_ua is the current in the core's degeneration resistor, read through the replica chain of benches/iptat.inc at the run's corner and temperature. It agrees with the drain current of the buffer's own XMREF, which carries the core's IBUF output, to four digits at tt (0.9974 uA). When the core rests outside 0.5 to 2 uA, the deck prints -1 for the phase margin and the crossover and 100 % for the settling error.
