@@ -1,5 +1,7 @@
 comparator offset after auto-zero, dac as source
 
+.include iptat.inc
+
 .param lpmode=0
 .param period={1u + 9u*lpmode}
 .param veb1_level=0.62
@@ -19,12 +21,9 @@ Rveb2 veb2_source veb2 13k
 Vvref vref_source 0 {vref_level}
 Rvref vref_source vref 13k
 
-* PTAT bias stand-in: a PTAT voltage across a kit resistor, mirrored into IB
-Bptat ptat 0 v=0.073*(temper+273.15)/300.15
-Vptat_sense ptat_return 0 0
-Xptat_r ptat ptat_return 0 sky130_fd_pr__res_high_po w=0.35 l=73.3
-Fbias vdd ib Vptat_sense 1
-Rbias vdd ib 20meg
+* bias from the sensor core, its IBUF output into a diode like the buffer's
+Xcore vdd 0 core_veb1 core_veb2 core_ibuf ib ragtempsense_core
+Xbufbias core_ibuf core_ibuf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * control sequence, 1 ns edges
 Vsample sample_in 0 pwl(0 {vdd} {3*period} {vdd} {3*period+1n} 0)
@@ -64,7 +63,7 @@ Xdec_load dec 0 0 vdd vdd dec_out sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save top dec xcmp.out1p xcmp.out1n
+save top dec xcmp.out1p xcmp.out1n v(xcore.ptat) v(iptat_replica) i(viptat_replica)
 
 * timing of one step
 let t_stop = 4*period - 5n
@@ -140,7 +139,15 @@ if $bracket eq 0
   let offset_mv = 99
   echo "offset outside the searched span"
 end
+let iptat = 1e6 * v(xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
+let iptat_ua = iptat[length(iptat)-1]
+* A core outside its current window fails the row with 99 mV.
+if (iptat_ua lt 0.5) or (iptat_ua gt 2)
+  let offset_mv = 99
+  echo "PTAT current outside 0.5 to 2 uA"
+end
 let same_chip_uv = 1e6*(stored_last - $stored_first)
+echo "iptat_ua = $&iptat_ua"
 echo "offset_mv = $&offset_mv"
 echo "same_chip_uv = $&same_chip_uv"
 echo "top_gain = $gain_top"

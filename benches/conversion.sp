@@ -13,9 +13,10 @@ ragtempsense conversion, whole macro with the control in co-simulation
 Vparam_vdd param_vdd 0 {vdd}
 Vparam_tclk param_tclk 0 {tclk}
 
-* supply
+* supply with on-die decoupling
 Vsupply vsupply 0 {vdd}
-Rsupply vsupply vdd 1
+Rsupply vsupply vdd 0.5
+Cdecouple vdd 0 1n
 
 * host inputs through a source impedance
 Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})

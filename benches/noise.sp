@@ -3,6 +3,8 @@ comparator preamp noise in the amplify phase, dac as source
 * from .noise at the operating point of the amplify phase: AZ1, AZ2 and TOPRST released,
 * LATCH low.
 
+.include iptat.inc
+
 .param lpmode=0
 .param veb1_level=0.62
 .param vref_level=0.57
@@ -20,12 +22,9 @@ Rveb2 veb2_source veb2 13k noisy=0
 Vvref vref_source 0 {vref_level}
 Rvref vref_source vref 13k noisy=0
 
-* PTAT bias stand-in: a PTAT voltage across a kit resistor, mirrored into IB
-Bptat ptat 0 v=0.073*(temper+273.15)/300.15
-Vptat_sense ptat_return 0 0
-Xptat_r ptat ptat_return 0 sky130_fd_pr__res_high_po w=0.35 l=73.3
-Fbias vdd ib Vptat_sense 1
-Rbias vdd ib 20meg noisy=0
+* bias from the sensor core, its IBUF output into a diode like the buffer's
+Xcore vdd 0 core_veb1 core_veb2 core_ibuf ib ragtempsense_core
+Xbufbias core_ibuf core_ibuf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * amplify phase through kit buffers
 Vlow low 0 0
@@ -60,6 +59,11 @@ Rhold_latn xcmp.latn vcm 1g noisy=0
 set num_threads=1
 set sqrnoise
 
+* bias check
+op
+let iptat_ua = 1e6 * v(xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
+set iptat_ua = "$&iptat_ua"
+
 * gain of each stage at 100 kHz
 ac dec 20 10k 1g
 let input = v(top) - v(inn)
@@ -89,6 +93,12 @@ let bandwidth_mhz = $bandwidth/1e6
 echo "gain1 = $gain1"
 echo "gain2 = $gain2"
 echo "bandwidth_mhz = $&bandwidth_mhz"
+* A core outside its current window fails the row.
+if ($iptat_ua lt 0.5) or ($iptat_ua gt 2)
+  let input_noise_uv = 1e6
+  echo "PTAT current outside 0.5 to 2 uA"
+end
+echo "iptat_ua = $iptat_ua"
 echo "input_noise_uv = $&input_noise_uv"
 .endc
 .end

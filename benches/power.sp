@@ -15,9 +15,10 @@ ragtempsense supply power, whole macro with the control as kit-cell transistors
 Vparam_vdd param_vdd 0 {vdd}
 Vparam_tclk param_tclk 0 {tclk}
 
-* supply
+* supply with on-die decoupling
 Vsupply vsupply 0 {vdd}
-Rsupply vsupply vdd 1
+Rsupply vsupply vdd 0.5
+Cdecouple vdd 0 1n
 
 * host inputs through a source impedance
 Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
@@ -60,8 +61,8 @@ meas tran code find code_bits at=$&tread
 let iptat = 1e6 * v(xmacro.xanalog.xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
 meas tran iptat_ua find iptat at=$&tread
 let power = -1e6*current*vdd_v
-* void the figure when the core rests outside its current window
-if (iptat_ua < 0.5) | (iptat_ua > 2)
+* void the figure when the core rests outside its current window or the control lost its count
+if (iptat_ua < 0.5) | (iptat_ua > 2) | (done_seen < 0.5*vdd_v)
   let power = 1e6
 end
 echo "power_uw = $&power"

@@ -127,7 +127,7 @@ XN2 INN VSS sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8  $ 5.6 pF, the DAC seen fro
 
 * StrongARM latch
 XL0 ltail latch_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL1 dp latp ltail VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.4 mV sigma, divided by the preamp gain
+XL1 dp latp ltail VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 3.4 mV sigma each, divided by the preamp gain
 XL2 dn latn ltail VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL3 qn qp dp VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL4 qp qn dn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

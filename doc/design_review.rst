@@ -37,8 +37,9 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
        10 degrees at top code, and a bench that feeds IN from a source hides it.
      - Buffer designed for 60 degrees with the path. The loop bench holds the core's pnp node on
        the buffer input and the DAC's VEB2.
-     - ``buffer_loop`` at every corner in both modes (row buffer_phase_margin);
-       ``conversion`` prints VREF's overshoot after B9.
+     - ``buffer_loop`` at every corner in both modes (row buffer_phase_margin), with the loop
+       broken at the amplifier output by double injection; ``conversion`` prints VREF's overshoot
+       after B9.
    * - R4
      - high
      - LATCH was never lowered after the B0 decision, so the next B9 decision reused the old B0.
@@ -96,3 +97,46 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
      - Power over one settled conversion, whole-circuit runs from an operating point, faults on
        short benches.
      - CI prints each bench's CPU time.
+
+A second reading of the plan, with no simulation, added four cases. Each was checked with the
+shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - high
+     - An offset search that steps its input with alterparam and reset can draw the kit's mismatch
+       anew at each step, so each step tests another chip and the result reads low.
+     - The search steps the VEB2 source with ``alter`` and never resets, so all steps see one
+       draw. The stage 1 storage voltage of the first and the last step is compared.
+     - ``comparator_offset`` prints ``same_chip_uv``, within 0.05 uV in every run of the 160.
+   * - S2
+     - high
+     - Start-up counted as settled once the current entered the 0.5 to 2 uA window, so a bias that
+       crept on for 60 us passed as 8 us.
+     - Settling is the last entry of I_P (1 %), V_EB1 and V_EB2 (0.5 mV each) into a band around
+       the operating point solved by ``.op``. The window stays as a separate check.
+     - ``startup`` bench (row startup).
+   * - S3
+     - high
+     - The inaccuracy row converted codes with the local slope of a curve fitted at each corner,
+       which hides the V_EB2 spread that one fixed curve and one trim leave at 100 C.
+     - The row is to be computed through the shipped back end with the same constants at every
+       corner, each chip trimmed from noisy, quantised codes at 35 C.
+     - Not covered yet: the model and back end are not built. Listed in ``signoff/pending``.
+   * - S4
+     - medium
+     - A START low pulse shorter than a clock period is never seen, so a change to fast mode keeps
+       LP at 1 and every later conversion runs at quarter bias.
+     - The host holds START low for at least three rising edges around a MODE or clock change, and
+       the control takes MODE again at every return to sampling, so LP follows MODE within one
+       conversion even when the rule is broken.
+     - Not covered yet: the logic bench that changes MODE with long and short START pulses.
+       Listed in ``signoff/pending``.

@@ -9,14 +9,16 @@ from pathlib import Path
 from ragtempsense import netlist
 
 ANALOG = "cells/ragtempsense_analog.spice"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PORTS = ("vdd 0 sample toprst az1 az2 latch lp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 dec")
 LOGIC = ("sample", "toprst", "az1", "az2", "latch", "lp",
          "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0")
 
-# logic levels of the two static states: sampling, and the first decision with B9 on
+# logic levels of the static state: sampling with auto-zero, fast mode
+# Only this state has a DC operating point that a conversion passes through. While deciding,
+# TOP floats and the preamplifiers sit wherever the residue puts them.
 STATES = {
     "sample": {"sample": 1, "toprst": 1, "az1": 1, "az2": 1},
-    "decide": {"b9": 1},
 }
 
 
@@ -58,9 +60,10 @@ def bias_devices(devices, ports=()):
     return chosen
 
 
-def write_deck(header, cells, devices, iptat_lines, vdd):
+def write_deck(header, cells, devices, iptat_lines, vdd, kit_cells):
     lines = ["* headroom of mirror and cascode devices",
              f".include {header}",
+             f".include {kit_cells}",
              f".include {cells}",
              f".include {Path(ANALOG).resolve()}",
              f"Xana {PORTS} ragtempsense_analog",
@@ -139,7 +142,11 @@ def main():
     iptat = Path("benches/iptat.inc").read_text().splitlines()
     deck = workdir / "headroom.sp"
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck.write_text(write_deck(header, cells, devices, iptat, vdd))
+    kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    if not kit_cells.is_file():
+        print(f"headroom: no kit cell library at {kit_cells}")
+        return 1
+    deck.write_text(write_deck(header, cells, devices, iptat, vdd, kit_cells))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                             cwd=workdir, timeout=600)
     (workdir / "headroom.log").write_text(result.stdout + result.stderr)
@@ -151,6 +158,9 @@ def main():
     for state_name, current in currents.items():
         print(f"headroom: PTAT current {current:.3f} uA while {state_name}")
     bad = [c for c in currents.values() if not 0.5 <= c <= 2.0]
+    for (state_name, device_path), value in sorted(margins.items(), key=lambda item: item[1]):
+        if value < 0.05:
+            print(f"headroom: {device_path} has {1e3 * value:.1f} mV while {state_name}")
     print(f"headroom: least margin at {path} while {state}")
     print(f"iptat_ua = {min(currents.values()):.4f}")
     print(f"margin_mv = {-1e3 if bad else 1e3 * margin:.2f}")

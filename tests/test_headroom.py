@@ -39,7 +39,7 @@ def test_margin_is_vds_less_vdsat_for_either_polarity():
     chosen = headroom.bias_devices(devices())
     margins, currents = headroom.parse_results(result_text(0.30, 0.10, -0.25, -0.12), chosen)
     assert margins[("sample", "xm.xm2")] == pytest.approx(0.20)
-    assert margins[("decide", "xm.xm3")] == pytest.approx(0.13)
+    assert margins[("sample", "xm.xm3")] == pytest.approx(0.13)
     assert currents["sample"] == pytest.approx(1.02)
 
 

@@ -1,0 +1,18 @@
+# Comparator offset bench accuracy
+
+The first version of the comparator_offset bench gave different answers for the same circuit when only the time step changed. At tt without mismatch, the bisection found -36 uV with a print step of T/500, +20 uV with T/50 and -12 uV with T/1000. The cause is ngspice's default charge tolerance of 1e-14 C. That tolerance is about 2 mV on the 5.7 pF TOP node, and the truncation errors it allows stay on the floating TOP, INN and storage nodes.
+
+The deck now sets `chgtol=1e-16`. With it, the results at T/50 and T/200, and with reltol 1e-4, all agree within one step of the search (8 uV at TOP). The bench keeps the T/50 step, so a run costs about 9 to 15 s of CPU in either mode when run alone.
+
+Every step of the search sees the same mismatch draw, because the VEB2 source is moved by alter and the circuit is never reset. The bench shows this with same_chip_uv, the change in the stage 1 storage voltage between the first and the last step. Over the 160 mismatch runs it stayed within 0.05 uV, while the storage voltage itself spread with a sigma of about 18 mV.
+
+The mismatch results are below (`signoff sim signoff/ragtempsense.toml comparator_offset --samples 40 -j 2`, 160 runs, 31.5 CPU-minutes in all, about 12 s a run). They are referred to TOP.
+
+| Corner | Mode | Sigma (uV) | Range of 40 samples (uV) |
+|---|---|---|---|
+| ss_cold | fast | 25 | -59 to 43 |
+| ss_cold | low-power | 21 | -43 to 35 |
+| ff_hot | fast | 23 | -50 to 35 |
+| ff_hot | low-power | 20 | -42 to 35 |
+
+The worst mean plus or minus 3 sigma is -76 uV (ss_cold, fast), against the 0.6 mV limit and the 0.3 mV target.
