@@ -32,7 +32,7 @@ build/synth/ragtempsense_control_gates.spice: build/synth/ragtempsense_control.j
 
 # one conversion at each end and the middle of the range
 sim: all
-	signoff sim signoff/ragtempsense.toml conversion --corner tt --at temp=0,50,100
+	signoff sim signoff/ragtempsense.toml conversion --corner tt --at temp=0,50,100 --at lpmode=0 --out build/sim
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -11,6 +11,10 @@ ragtempsense supply power, whole macro with the control as kit-cell transistors
 * run length: two conversions, the second measured
 .tran {tclk/100} {32.6*tclk}
 
+* Tighten the truncation error control, because with the default trtol of 7 ngspice integrated
+* the flip-flops of the gate-level control wrongly when the DAC bits and LATCH switched.
+.option trtol=1
+
 * parameters as nodes for the control block
 Vparam_vdd param_vdd 0 {vdd}
 Vparam_tclk param_tclk 0 {tclk}

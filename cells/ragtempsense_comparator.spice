@@ -31,13 +31,19 @@ XB2 bias_fast lp_d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as
 * VCM generator
 * VCM is a copy of the stage 1 input at its own current density, lifted by 0.25 V across a
 * resistor, so the tail keeps its headroom as the threshold moves over the corners.
+* A source follower drives VCM from that level through a matched diode. Seen straight through
+* the resistor, VCM took about 4 us to pull TOP and INN back after a disturbance, longer than
+* the sampling phase in fast mode.
 XV0 pbias IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half unit, 0.5 uA
 XV1 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XV2 VCM pbias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two copies, 1 uA
-XV3 VCM pbias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XV4 VCM VCM vcm_source VSS sky130_fd_pr__nfet_01v8_lvt W=7.5 L=1.5 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58  $ stage 1 density at 1 uA
+XV2 vcm_gate pbias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two copies, 1 uA
+XV3 vcm_gate pbias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XV7 vcm_gate vcm_gate vcm_level VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of the follower, wide for weak inversion and headroom
+XV4 vcm_level vcm_level vcm_source VSS sky130_fd_pr__nfet_01v8_lvt W=7.5 L=1.5 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58  $ stage 1 density at 1 uA
 XV5 vcm_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250  $ 250 kohm
-XV6 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF holds VCM while TOP and INN reset
+XV8 VDD vcm_gate VCM VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 45 kohm at 1 uA, so 0.6 us on TOP and INN
+XV9 VCM IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA unit, equal to the diode current
+XV6 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF takes the first charge when TOP and INN reconnect
 
 * load current sources
 * PMOS sources carry half of each pair current, so the load resistors drop only about 0.5 V and
@@ -113,8 +119,13 @@ XS21 load2p lp_d VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58
 XC20 out2p out2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 32 fF
 
 * stage 2 offset storage
+* The capacitors to VSS halve the stage 2 swing at the latch gates. At full swing latp fell to
+* -0.26 V at ff and 100 C, the off AZ2 switch conducted and the stored offset moved by about
+* 0.4 mV at TOP for the rest of the conversion.
 XC21 out2p latp sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  $ 150 fF against the latch gates
 XC22 out2n latn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+XC23 latp VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  $ equal to the coupling capacitor, latp stays above 0.2 V
+XC24 latn VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XZ20 latp az2_d VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XZ21 latn az2_d VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -176,6 +187,8 @@ Cwire_ib IB VSS 10f
 Cwire_bias_fast bias_fast VSS 10f
 Cwire_pbleed pbleed VSS 5f
 Cwire_vcm VCM VSS 10f
+Cwire_vcm_gate vcm_gate VSS 3f
+Cwire_vcm_level vcm_level VSS 3f
 Cwire_inn INN VSS 20f
 Cwire_qp qp VSS 2f
 Cwire_qn qn VSS 2f

@@ -30,6 +30,10 @@ trim and returns temperature.
 
 ## Results
 
+Every figure below comes from the sign-off run named under the table, on the schematic netlists
+(no block is drawn yet). Rows judged by the Python model, the logic benches and the flow are not
+built yet and stand in `signoff/pending`, as do the drawn core and three of the planted faults.
+
 RESULTS_TABLE
 
 ## Tools

@@ -15,11 +15,24 @@ passed because the timestep fell differently at that edge.
 The macro now buffers CLK through one sky130_fd_sc_hd__clkbuf_8 before the control, as the clock
 tree of the placed control will. Every flip-flop then sees the same edge.
 
-## Supply without decoupling
+## Truncation error in the flip-flops
 
-With the clock buffer in place the power bench still lost count, now at falling clock edges. The
-bench fed VDD through 1 ohm with no capacitance on the supply node. The same deck with 1 milliohm
-counted correctly through the first decision (a scratch run), so the supply's source impedance with
-no decoupling upset the flip-flops that were holding. The size of the droop was not measured. The benches
-that hold the whole macro now feed VDD through 0.5 ohm with 1 nF of decoupling on the die's
-supply, which is what the macro will see in a product.
+With the clock buffer in place the power bench still lost count, first at the edge from cycle 3 to
+cycle 4, where the first decision is taken and the DAC bits and LATCH switch together. Scratch runs
+of the bench to 9.2 us (fast mode, tt) narrowed it down:
+
+| Run | Count at the cycle 3 to 4 edge |
+|---|---|
+| macro as built | lost |
+| supply straight from the source, no series resistance | lost |
+| control on its own ideal supply | lost |
+| control outputs disconnected from the analog section | correct |
+| only SAMPLE, TOPRST, AZ1 and AZ2 connected | correct |
+| only the bits, or only LATCH and LP, connected | lost |
+| bits connected, `.option reltol=1e-4 chgtol=1e-16` | correct |
+| bits connected, `.option trtol=1` | correct |
+
+Tighter error control mended the count in both forms and no circuit change was needed, so the loss
+was ngspice taking too long a step across the flip-flops while the DAC drivers switched, not a fault
+of the control. The power bench sets `trtol=1`. The run takes about 30 % more
+time steps.
