@@ -35,9 +35,9 @@ XB2 bias_fast lp_d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as
 * the resistor, VCM took about 4 us to pull TOP and INN back after a disturbance, longer than
 * the sampling phase in fast mode.
 XV0 pbias IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half unit, 0.5 uA
-XV1 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XV2 vcm_gate pbias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two copies, 1 uA
-XV3 vcm_gate pbias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XV1 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, so the sources below need little headroom
+XV2 vcm_gate pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ two copies, 1 uA, 0.24 V from VDD at ss and 0 C
+XV3 vcm_gate pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XV7 vcm_gate vcm_gate vcm_level VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of the follower, wide for weak inversion and headroom
 XV4 vcm_level vcm_level vcm_source VSS sky130_fd_pr__nfet_01v8_lvt W=7.5 L=1.5 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58  $ stage 1 density at 1 uA
 XV5 vcm_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250  $ 250 kohm
@@ -120,7 +120,7 @@ XC20 out2p out2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 32 fF
 
 * stage 2 offset storage
 * The capacitors to VSS halve the stage 2 swing at the latch gates. At full swing latp fell to
-* -0.26 V at ff and 100 C, the off AZ2 switch conducted and the stored offset moved by about
+* -0.28 V at ff and 100 C, the off AZ2 switch conducted and the stored offset moved by about
 * 0.4 mV at TOP for the rest of the conversion.
 XC21 out2p latp sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  $ 150 fF against the latch gates
 XC22 out2n latn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
@@ -138,8 +138,8 @@ XN2 INN VSS sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8  $ 5.6 pF, the DAC seen fro
 
 * StrongARM latch
 XL0 ltail latch_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL1 dp latp ltail VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 3.4 mV sigma each, divided by the preamp gain
-XL2 dn latn ltail VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1 dp latp ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.7 mV sigma each, against a preamp gain of about 150 to the latch
+XL2 dn latn ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3 qn qp dp VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL4 qp qn dn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL5 qn qp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
