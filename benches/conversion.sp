@@ -64,7 +64,10 @@ meas tran t_rst when v(xana.toprst_drv)=$&half fall=1 from=$&trst_lo to=$&trst_h
 let tlatch_lo = 30.8*tclk_v
 let tlatch_hi = 31.2*tclk_v
 meas tran t_latch when v(xana.latch_drv)=$&half rise=1 from=$&tlatch_lo to=$&tlatch_hi
-meas tran veb1_v find v(xana.veb1) at=t_rst
+* Read V_EB1 20 ns before TOPRST falls, because the release of the reset switch dips the pnp
+* node by 0.2 to 0.3 mV for about 50 ns and the figure would then follow the time steps.
+let t_veb1 = t_rst - 20e-9
+meas tran veb1_v find v(xana.veb1) at=$&t_veb1
 meas tran veb2_v find v(xana.veb2) at=t_latch
 
 * reference overshoot after B9 of the second conversion

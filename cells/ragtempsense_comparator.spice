@@ -138,7 +138,7 @@ XN2 INN VSS sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8  $ 5.6 pF, the DAC seen fro
 
 * StrongARM latch
 XL0 ltail latch_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL1 dp latp ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.7 mV sigma each, against a preamp gain of about 150 to the latch
+XL1 dp latp ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.7 mV sigma each, against a preamp gain of about 140 to the latch
 XL2 dn latn ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3 qn qp dp VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL4 qp qn dn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

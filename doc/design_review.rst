@@ -29,8 +29,8 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
      - Static start-up branch. Settling is judged against the separately solved operating point,
        and every bench that holds the core prints ``iptat_ua`` and voids its figures outside
        0.5 to 2 uA.
-     - ``startup`` bench (row startup). The planted fault that disconnects the start-up branch
-       is not built yet.
+     - ``startup`` bench (row startup), and the planted fault ``startup_disconnected``, which
+       leaves the injectors out and must fail that row.
    * - R3
      - high
      - VREF reaches V_EB2 through the bits that are on and C_in, a positive loop that costs up to
@@ -62,7 +62,8 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
      - medium
      - V_EB1 recovers from C_in's charge for about 0.6 us after each return to sampling, so run
        averages bias the reference by 3 to 6 LSB.
-     - V_EB1 is taken when TOPRST falls and V_EB2 at the last LATCH rise.
+     - V_EB1 is taken when TOPRST falls (20 ns before the edge, ahead of the release dip) and
+       V_EB2 at the last LATCH rise.
      - ``conversion`` (rows code_typical and code_corners).
    * - R8
      - medium
@@ -96,7 +97,9 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
      - Counted by runs, CI came to 180 to 210 CPU-minutes against 150.
      - Power over one settled conversion, whole-circuit runs from an operating point, faults on
        short benches.
-     - CI prints each bench's CPU time.
+     - Not covered yet: ``signoff run`` prints only the total time of its spec group (1947 s of
+       wall time on 8 cores in the CI run), not each bench's CPU time. Listed in
+       ``signoff/pending``.
 
 A second reading of the plan, with no simulation, added four cases. Each was checked with the
 shortest bench that shows it.

@@ -34,7 +34,38 @@ Every figure below comes from the sign-off run named under the table, on the sch
 (no block is drawn yet). Rows judged by the Python model, the logic benches and the flow are not
 built yet and stand in `signoff/pending`, as do the drawn core and three of the planted faults.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −0.21 LSB | tt, 0 C, low-power | schematic, run B | met |
+| code_corners: the same at every corner, fast mode | ±4 LSB | −0.62 LSB | ff_hot, 0 C | schematic, run B | met |
+| comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.070 mV | ss_cold, fast | schematic, run A | met |
+| preamp_noise: input-referred, estimated from .noise | 40 uV | 27.6 uV | ff_hot | schematic, run A | met |
+| saturation_margin: least VDS − VDSAT, 40 samples | ≥ 50 mV | 95.4 mV | ss_cold | schematic, run A | met |
+| startup: bias settling after a 10 us ramp | 20 us | 12.4 us | ss_cold | schematic, run A | met |
+| buffer_phase_margin: with the DAC and the core's pnp node | ≥ 55° | 63.4° | ff_hot, fast | schematic, run A | met |
+| power_fast | 200 uW | 80.5 uW | tt | schematic, run A | met |
+| power_lowpower | 100 uW | 35.4 uW | tt | schematic, run A | met, and the 60 uW stretch row too |
+| inaccuracy (model), model_agreement | 2.5 C, ±3 LSB | | | | pending: the model is not built |
+| logic_icarus, logic_verilator, logic_reset | 0 | | | | pending: the logic benches are not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | | | | pending: the flow script is not built |
+
+Run A is `make test` inside `.ci/run` on a clean clone of commit bcf23d9 with an empty HOME
+(`signoff run signoff/ragtempsense.toml`, verdict SIGNOFF OPEN, every failure on the pending list).
+Run B is `signoff sim signoff/ragtempsense.toml conversion --corner tt,ss_cold,ff_hot` after the
+bench took V_EB1 20 ns before TOPRST falls. Run A, on the earlier reading at the edge itself, gave
++2.97 LSB for code_typical and +2.15 LSB for code_corners. The least and greatest figure of every
+row are in `build/signoff/ragtempsense/spec/table.md` after a run.
+
+At the typical corner in fast mode, run B converts as follows.
+
+| Temperature | ΔV_EB | Code | 6144·ΔV_EB/V_EB2 |
+|---|---|---|---|
+| 0 C | 49.52 mV | 437 | 437.18 |
+| 50 C | 58.64 mV | 603 | 602.93 |
+| 100 C | 67.80 mV | 840 | 840.07 |
+
+The kit's pnp model gives ΔV_EB about 1.3 % above (kT/q)·ln 8, with ideal equal currents too, so
+the back end must take its curve from transistor runs and not from the textbook expression.
 
 ## Tools
 
