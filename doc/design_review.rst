@@ -119,7 +119,8 @@ shortest bench that shows it.
        anew at each step, so each step tests another chip and the result reads low.
      - The search steps the VEB2 source with ``alter`` and never resets, so all steps see one
        draw. The stage 1 storage voltage of the first and the last step is compared.
-     - ``comparator_offset`` prints ``same_chip_uv``, within 0.05 uV in every run of the 160.
+     - ``comparator_offset`` prints ``same_chip_uv``, at most 0.05 uV in each of the 160 runs of
+       the CI sign-off run (run A of the README).
    * - S2
      - high
      - Start-up counted as settled once the current entered the 0.5 to 2 uA window, so a bias that
