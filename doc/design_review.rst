@@ -97,7 +97,7 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
      - Counted by runs, CI came to 180 to 210 CPU-minutes against 150.
      - Power over one settled conversion, whole-circuit runs from an operating point, faults on
        short benches.
-     - Not covered yet: ``signoff run`` prints only the total time of its spec group (1947 s of
+     - Not covered yet: ``signoff run`` prints only the total time of its spec group (910 s of
        wall time on 8 cores in the CI run), not each bench's CPU time. Listed in
        ``signoff/pending``.
 
@@ -120,7 +120,7 @@ shortest bench that shows it.
      - The search steps the VEB2 source with ``alter`` and never resets, so all steps see one
        draw. The stage 1 storage voltage of the first and the last step is compared.
      - ``comparator_offset`` prints ``same_chip_uv``, at most 0.05 uV in each of the 160 runs of
-       the CI sign-off run (run A of the README).
+       the CI sign-off run named in the README.
    * - S2
      - high
      - Start-up counted as settled once the current entered the 0.5 to 2 uA window, so a bias that

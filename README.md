@@ -36,27 +36,27 @@ built yet and stand in `signoff/pending`, as do the drawn core and three of the 
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −0.21 LSB | tt, 0 C, low-power | schematic, run B | met |
-| code_corners: the same at every corner, fast mode | ±4 LSB | −0.62 LSB | ff_hot, 0 C | schematic, run B | met |
-| comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.070 mV | ss_cold, fast | schematic, run A | met |
-| preamp_noise: input-referred, estimated from .noise | 40 uV | 27.6 uV | ff_hot | schematic, run A | met |
-| saturation_margin: least VDS − VDSAT, 40 samples | ≥ 50 mV | 95.4 mV | ss_cold | schematic, run A | met |
-| startup: bias settling after a 10 us ramp | 20 us | 12.4 us | ss_cold | schematic, run A | met |
-| buffer_phase_margin: with the DAC and the core's pnp node | ≥ 55° | 63.4° | ff_hot, fast | schematic, run A | met |
-| power_fast | 200 uW | 80.5 uW | tt | schematic, run A | met |
-| power_lowpower | 100 uW | 35.4 uW | tt | schematic, run A | met, and the 60 uW stretch row too |
+| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −0.21 LSB | tt, 0 C, low-power | schematic | met |
+| code_corners: the same at every corner, fast mode | ±4 LSB | −0.62 LSB | ff_hot, 0 C | schematic | met |
+| comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.070 mV | ss_cold, fast | schematic | met |
+| preamp_noise: input-referred, estimated from .noise | 40 uV | 27.6 uV | ff_hot | schematic | met |
+| saturation_margin: least VDS − VDSAT, 40 samples | ≥ 50 mV | 95.4 mV | ss_cold | schematic | met |
+| startup: bias settling after a 10 us ramp | 20 us | 12.4 us | ss_cold | schematic | met |
+| buffer_phase_margin: with the DAC and the core's pnp node | ≥ 55° | 63.4° | ff_hot, fast | schematic | met |
+| power_fast | 200 uW | 80.5 uW | tt | schematic | met |
+| power_lowpower | 100 uW | 35.4 uW | tt | schematic | met, and the 60 uW stretch row too |
 | inaccuracy (model), model_agreement | 2.5 C, ±3 LSB | | | | pending: the model is not built |
 | logic_icarus, logic_verilator, logic_reset | 0 | | | | pending: the logic benches are not built |
 | flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | | | | pending: the flow script is not built |
 
-Run A is `make test` inside `.ci/run` on a clean clone of commit bcf23d9 with an empty HOME
-(`signoff run signoff/ragtempsense.toml`, verdict SIGNOFF OPEN, every failure on the pending list).
-Run B is `signoff sim signoff/ragtempsense.toml conversion --corner tt,ss_cold,ff_hot` after the
-bench took V_EB1 20 ns before TOPRST falls. Run A, on the earlier reading at the edge itself, gave
-+2.97 LSB for code_typical and +2.15 LSB for code_corners. The least and greatest figure of every
-row are in `build/signoff/ragtempsense/spec/table.md` after a run.
+The figures come from `make test` inside `.ci/run` on a clean clone of commit bf4fc40 with an
+empty HOME (`signoff run signoff/ragtempsense.toml`, 910 s for the spec group on 8 cores, verdict
+SIGNOFF OPEN with every failure on the pending list). An earlier run of the same kind read V_EB1 at
+the TOPRST edge itself, inside the reset switch's release dip, and gave +2.97 LSB for code_typical
+and +2.15 LSB for code_corners. The least and greatest figure of every row are in
+`build/signoff/ragtempsense/spec/table.md` after a run.
 
-At the typical corner in fast mode, run B converts as follows.
+At the typical corner in fast mode, the same run converts as follows.
 
 | Temperature | ΔV_EB | Code | 6144·ΔV_EB/V_EB2 |
 |---|---|---|---|
