@@ -13,7 +13,9 @@ cycle_2) showed it falling before the clock had crossed half the supply. The fir
 passed because the timestep fell differently at that edge.
 
 The macro now buffers CLK through one sky130_fd_sc_hd__clkbuf_8 before the control, as the clock
-tree of the placed control will. Every flip-flop then sees the same edge.
+tree of the placed control will. Every flip-flop then sees the same edge. The section below found a
+time-step error of ngspice in the same flip-flops, so that error may have played a part in this
+first loss too. No run with the tight error control and without the clock buffer was made.
 
 ## Truncation error in the flip-flops
 
@@ -34,5 +36,5 @@ of the bench to 9.2 us (fast mode, tt) narrowed it down:
 
 Tighter error control mended the count in both forms and no circuit change was needed, so the loss
 was ngspice taking too long a step across the flip-flops while the DAC drivers switched, not a fault
-of the control. The power bench sets `trtol=1`. The run takes about 30 % more
-time steps.
+of the control. The power bench sets `trtol=1`. The 9.2 us scratch run took about 30 % more time
+steps, and a whole power run now takes about 15 CPU-minutes against about 5 before.
