@@ -10,6 +10,7 @@ ragtempsense reference buffer loop gain and MSB settling
 .param tk = {1 + 9*lpmode}
 .param tstep = {1n*tk}
 .param trst = {0.2u*tk}
+.param taz1 = {0.35u*tk}
 .param tb9 = {0.5u*tk}
 .param tset = {0.4u*tk}
 .param tend = {2.5u*tk}
@@ -23,9 +24,8 @@ Vparam_tend param_tend 0 {tend}
 * supply
 Vdd vdd 0 {vdd}
 
-* core, with a diode in place of the comparator's bias input
+* core
 Xcore vdd 0 veb1 veb2 ibuf ibcmp ragtempsense_core
-Xcmpbias ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * buffer amplifier, loop broken at its output
 * Tian's double injection: Vinj in series and Iinj into the amplifier side, both zero at DC, so the
@@ -37,26 +37,37 @@ Iinj 0 ampout dc 0 ac 0
 * dac, VEB2 on the core's own pnp node
 Xdac vdd 0 veb1 veb2 vref vcm top sample toprst b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 ragtempsense_dac
 
-* comparator common mode through a source impedance
-Vvcm vcm_src 0 0.8
-Rvcm vcm_src vcm 20k
+* comparator on TOP, its VCM generator on the dac's VCM and its bias from the core
+Xcmp vdd 0 top inn vcm ibcmp az1 az2 toprst latch lp dec ragtempsense_comparator
+Xdec_load dec 0 0 vdd vdd dec_out sky130_fd_sc_hd__buf_2
 
 * estimated wire loads between blocks
 Cwire_veb2 veb2 0 30f
 Cwire_vref vref 0 30f
 Cwire_ibuf ibuf 0 10f
+Cwire_ibcmp ibcmp 0 10f
+Cwire_vcm vcm 0 20f
+Cwire_top top 0 20f
 
 * logic levels through kit buffers
 * Each dc value sets the loop-gain operating point (top code, TOP released) and each pwl drives the
-* transient (TOP reset, then released, then B9 alone).
+* transient (TOP reset, then released, then B9 alone). AZ1 and AZ2 are released after TOPRST in
+* the order of a conversion, AZ2 on the B9 edge. LATCH stays low, because in a conversion it
+* rises only after the settling read.
 Vlp lp_src 0 {lpmode*vdd}
 Vsample sample_src 0 0
 Vtoprst toprst_src 0 dc 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
+Vaz1 az1_src 0 dc 0 pwl(0 {vdd} {taz1} {vdd} {taz1+1n} 0)
+Vaz2 az2_src 0 dc 0 pwl(0 {vdd} {tb9} {vdd} {tb9+1n} 0)
+Vlatch latch_src 0 0
 Vb9 b9_src 0 dc {vdd} pwl(0 0 {tb9} 0 {tb9+1n} {vdd})
 Vbits bits_src 0 dc {vdd} pwl(0 0 1 0)
 Xdrv_lp lp_src 0 0 vdd vdd lp sky130_fd_sc_hd__buf_2
 Xdrv_sample sample_src 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 Xdrv_toprst toprst_src 0 0 vdd vdd toprst sky130_fd_sc_hd__buf_2
+Xdrv_az1 az1_src 0 0 vdd vdd az1 sky130_fd_sc_hd__buf_2
+Xdrv_az2 az2_src 0 0 vdd vdd az2 sky130_fd_sc_hd__buf_2
+Xdrv_latch latch_src 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
 Xdrv_b9 b9_src 0 0 vdd vdd b9 sky130_fd_sc_hd__buf_2
 Xdrv_b8 bits_src 0 0 vdd vdd b8 sky130_fd_sc_hd__buf_2
 Xdrv_b7 bits_src 0 0 vdd vdd b7 sky130_fd_sc_hd__buf_2
@@ -70,7 +81,7 @@ Xdrv_b0 bits_src 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 .control
 set units=degrees
-save vref veb2 top ampout vinj#branch param_tstep param_tb9 param_tset param_tend
+save vref veb2 top vcm ampout vinj#branch param_tstep param_tb9 param_tset param_tend
 + v(xcore.ptat) v(iptat_replica) i(viptat_replica)
 
 * read the operating point at top code
@@ -85,7 +96,7 @@ set tstep = $&v(param_tstep)
 set tmeas = $&tmeas
 set tend = $&tend
 set tstop = $&tstop
-echo "buffer_loop: vref $&v(vref) V, veb2 $&v(veb2) V, top $&v(top) V"
+echo "buffer_loop: vref $&v(vref) V, veb2 $&v(veb2) V, top $&v(top) V, vcm $&v(vcm) V"
 
 * inject a voltage
 echo "buffer_loop: ac, voltage injection"

@@ -50,10 +50,14 @@ def bias_nets(devices, ports=()):
 
 
 def bias_devices(devices, ports=()):
-    """Mirror and cascode devices: gate on a gate line, not a diode, not start-up."""
+    """Mirror and cascode devices: gate on a gate line, not a diode, not start-up, not a dummy.
+
+    A dummy finger has drain and source on one net, so it has no VDS to lose and would read
+    its VDSAT as a negative margin.
+    """
     nets = bias_nets(devices, ports)
     chosen = [d for d in devices
-              if d.gate in nets and d.gate != d.drain
+              if d.gate in nets and d.gate != d.drain and d.drain != d.source
               and not any(n.split(".")[-1] in STARTUP_NETS for n in (d.drain, d.gate, d.source))]
     if not chosen:
         raise ValueError("no mirror or cascode device found")

@@ -110,3 +110,16 @@ def test_switch_across_a_block_boundary_is_a_signal_path():
 def test_diode_switch_and_start_up_devices_are_left_out():
     chosen = low_voltage_choice()
     assert not chosen & {"xb.xm.xpb", "xb.xm.xsw", "xb.xm.xso", "xb.xm.xsu", "xb.xm.xn1"}
+
+
+DUMMY = Path(__file__).parent / "cases" / "netlist" / "dummy.spice"
+
+
+def test_dummy_finger_on_a_gate_line_is_left_out():
+    subcircuits = netlist.read_files([DUMMY])
+    devices = netlist.flatten(subcircuits, "sensor", "xs",
+                              {"vdd": "vdd", "vss": "0", "out1": "out1", "out2": "out2"})
+    dummy = next(d for d in devices if d.path == "xs.xpd")
+    assert dummy.gate == "xs.sgate" and dummy.drain == dummy.source == "vdd"
+    chosen = {d.path for d in headroom.bias_devices(devices)}
+    assert chosen == {"xs.xp1", "xs.xp2"}
