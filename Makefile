@@ -8,7 +8,7 @@ CELL_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gates sim test pytest signoff clean
+.PHONY: all rtl gates sim test pytest signoff crossings clean
 
 all: rtl gates
 
@@ -44,6 +44,29 @@ signoff: all
 	done
 
 test: all pytest signoff
+
+# crossings of the ranges, outside CI
+CROSSINGS_SIM := signoff sim signoff/crossings/ragtempsense_crossings.toml -j 3
+CROSSINGS_BLOCKS := startup buffer_loop noise comparator_offset
+CROSSINGS_CONVERSION := conversion --at temp=0,100 --at lpmode=0
+LOW_VDD := --at vdd=1.62
+
+# one signoff sim: its benches and options, then its folder under build/crossings
+crossings_run = echo "crossings: $(2)"; $(CROSSINGS_SIM) $(1) --out build/crossings/$(2) || status=1;
+
+# Every run goes ahead after a miss, so that one make records them all, and the target
+# still fails at the end when any run missed.
+crossings: all
+	@status=0; \
+	$(call crossings_run,$(CROSSINGS_BLOCKS) headroom --samples 3 --corner ss_cold,ss_cold/blocks) \
+	$(call crossings_run,$(CROSSINGS_CONVERSION) --corner ss_cold,ss_cold/conversion) \
+	$(call crossings_run,$(CROSSINGS_BLOCKS) headroom --samples 3 --corner ss_passives_low,ss_passives_low/blocks) \
+	$(call crossings_run,$(CROSSINGS_CONVERSION) --corner ss_passives_low,ss_passives_low/conversion) \
+	$(call crossings_run,$(CROSSINGS_BLOCKS) headroom --samples 3 --corner ff_hot $(LOW_VDD),ff_hot_1v62/blocks) \
+	$(call crossings_run,$(CROSSINGS_CONVERSION) --corner ff_hot $(LOW_VDD),ff_hot_1v62/conversion) \
+	$(call crossings_run,$(CROSSINGS_BLOCKS) --samples 3 --corner ff_passives_high,ff_passives_high/blocks) \
+	$(call crossings_run,$(CROSSINGS_CONVERSION) --corner ff_passives_high,ff_passives_high/conversion) \
+	exit $$status
 
 clean:
 	rm -rf build
