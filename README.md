@@ -76,12 +76,13 @@ command `signoff`, which judges every row of the specification against the bench
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`.
 
-Two commands do all the set-up:
+These commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the control, then converts once at the typical corner at 0, 50 and 100 C and prints each code beside 6144·ΔV_EB/V_EB2 of the same run |
 | `make test` | Runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | Builds the control, then runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (results in `doc/crossings.md`) |
 
 `make test` is the test command that CI runs (`.ci/run` installs what it needs first).
 
@@ -119,6 +120,6 @@ The bias generator and sensor core keep their currents in both modes, so one tri
 | `synth/` | The Yosys script that maps the control to sky130_fd_sc_hd |
 | `benches/` | ngspice testbenches, one per bench of the sign-off configuration |
 | `ragtempsense/` | Python: gate-level netlist writer, headroom bench, SPICE reader |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list, and in `signoff/crossings/` the configuration of the crossings run, which CI does not run |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
 | `doc/` | Design review table and design notes |

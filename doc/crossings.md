@@ -1,0 +1,119 @@
+# Crossings run
+
+The sign-off corners pair slow transistors with high resistors and capacitors at low supply and
+cold (ss_cold), and fast transistors with low resistors and capacitors at high supply and hot
+(ff_hot). The supply and temperature ranges also allow the other pairings. Before the corners are
+closed, each block's shortest bench is run once at four of these crossings, outside CI.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors | Defined in |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.62 V | 0 C | high | the locked limits |
+| ss_passives_low | ss | 1.62 V | 0 C | low | the crossings configuration |
+| ff_hot at 1.62 V | ff | 1.62 V | 100 C | low | the locked limits, with `--at vdd=1.62` |
+| ff_passives_high | ff | 1.98 V | 100 C | high | the crossings configuration |
+
+## Running it
+
+You start the run with `make crossings`. It builds the control first (`make all`) and then calls
+`signoff sim` on `signoff/crossings/ragtempsense_crossings.toml` with at most three cores. That
+configuration includes `signoff/ragtempsense.toml`, so it has the same benches, rows and corners,
+and adds the two corners with the other resistor and capacitor corner. It sits in a sub-folder
+because `make test` runs every configuration in `signoff/`. The target goes on after a run that
+misses a row and exits non-zero at the end, so that one call records every crossing.
+
+At every crossing the target runs these benches:
+
+| Bench | Block | Conditions |
+|---|---|---|
+| startup | core | nominal |
+| buffer_loop | buffer | fast and low-power mode |
+| noise | comparator | nominal |
+| comparator_offset | comparator | 3 fixed-seed samples in each mode, not the row's 40 |
+| headroom | every mirror and cascode | 3 fixed-seed samples, at the three 1.62 V crossings only |
+| conversion | dac and whole macro | fast mode, at 0 C and at 100 C |
+
+Results go to `build/crossings/CROSSING/blocks` and `build/crossings/CROSSING/conversion`, each
+with its `spec/table.md` and `spec/values.csv`.
+
+## Results
+
+The figures below come from `make crossings` at commit d8bf1ed on 2026-12-23, on the schematic
+netlists (the core is not drawn yet). The run took 5 min 19 s on three cores, 13 CPU-minutes.
+Every row was met at every crossing, so no case was added to `signoff/pending`.
+
+The comparator offset is the mean ± 3σ of only three samples, which is a rough check of the
+search at the crossing and not the row's 40-sample figure. The value given is the end of that span
+farthest from zero, in fast and then low-power mode. The headroom value is the least of its
+samples. The conversion figure is the code against 6144·ΔV_EB/V_EB2 of the same run.
+
+### ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high)
+
+| Bench | Figure | Value | Limit | Met |
+|---|---|---|---|---|
+| startup | settle_us | 12.4 us | at most 20 us | yes |
+| buffer_loop | phase_margin_deg, fast and low-power | 69.1 and 68.4 deg | at least 55 deg | yes |
+| noise | input_noise_uv | 20.8 uV | at most 40 uV | yes |
+| comparator_offset | offset_mv, fast and low-power | −0.120 and +0.084 mV | ±0.6 mV | yes |
+| headroom | margin_mv | 102.6 mV | at least 50 mV | yes |
+| conversion | code_error_lsb at 0 and 100 C (codes 437 and 838) | +0.34 and +0.04 LSB | ±4 LSB | yes |
+
+### ss_passives_low (ss, 1.62 V, 0 C, resistors and capacitors low)
+
+| Bench | Figure | Value | Limit | Met |
+|---|---|---|---|---|
+| startup | settle_us | 9.6 us | at most 20 us | yes |
+| buffer_loop | phase_margin_deg, fast and low-power | 67.3 and 64.7 deg | at least 55 deg | yes |
+| noise | input_noise_uv | 23.7 uV | at most 40 uV | yes |
+| comparator_offset | offset_mv, fast and low-power | +0.105 and −0.095 mV | ±0.6 mV | yes |
+| headroom | margin_mv | 52.3 mV | at least 50 mV | yes, 2.3 mV to spare |
+| conversion | code_error_lsb at 0 and 100 C (codes 437 and 839) | +0.16 and −0.49 LSB | ±4 LSB | yes |
+
+### ff_hot at 1.62 V (ff, 1.62 V, 100 C, resistors and capacitors low)
+
+| Bench | Figure | Value | Limit | Met |
+|---|---|---|---|---|
+| startup | settle_us | 7.5 us | at most 20 us | yes |
+| buffer_loop | phase_margin_deg, fast and low-power | 63.8 and 66.5 deg | at least 55 deg | yes |
+| noise | input_noise_uv | 28.0 uV | at most 40 uV | yes |
+| comparator_offset | offset_mv, fast and low-power | −0.119 and −0.119 mV | ±0.6 mV | yes |
+| headroom | margin_mv | 62.8 mV | at least 50 mV | yes |
+| conversion | code_error_lsb at 0 and 100 C (codes 437 and 842) | −0.65 and +0.01 LSB | ±4 LSB | yes |
+
+### ff_passives_high (ff, 1.98 V, 100 C, resistors and capacitors high)
+
+| Bench | Figure | Value | Limit | Met |
+|---|---|---|---|---|
+| startup | settle_us | 9.8 us | at most 20 us | yes |
+| buffer_loop | phase_margin_deg, fast and low-power | 65.6 and 70.8 deg | at least 55 deg | yes |
+| noise | input_noise_uv | 24.1 uV | at most 40 uV | yes |
+| comparator_offset | offset_mv, fast and low-power | −0.104 and −0.089 mV | ±0.6 mV | yes |
+| conversion | code_error_lsb at 0 and 100 C (codes 437 and 841) | −0.30 and +0.59 LSB | ±4 LSB | yes |
+
+The PTAT current read by the benches at the crossing's own temperature was 0.82 uA at ss_cold,
+1.11 uA at ss_passives_low, 1.37 uA at ff_hot at 1.62 V and 1.01 uA at ff_passives_high, inside
+the 0.5 to 2 uA window at all four.
+
+## Headroom with low resistors
+
+The least saturation margin falls from 102.6 mV at ss_cold to 52.3 mV at ss_passives_low, and
+every sample places it at the core's NMOS cascode XNC2, whose drain is the loop's PMOS gate
+line (pgate). In sample 1 of both runs its VDS falls from 149 to 101 mV while its VDSAT stays near 48 mV. The
+low resistor corner raises I_P from 0.82 to 1.11 uA, and the likely cause is the larger gate
+voltage that the long PMOS diode then needs, which pulls pgate down within the same 1.62 V.
+
+Because three samples say little about the tail, the headroom bench was also run once with the
+row's 40 samples at this crossing (`signoff sim signoff/crossings/ragtempsense_crossings.toml -j 3
+headroom --samples 40 --corner ss_passives_low --out build/crossings/ss_passives_low/headroom40`,
+at the same commit). The least margin was 50.7 mV (sample 20), with a mean of 57.3 mV and σ of
+3.1 mV, all at XNC2. The row is met, but with less than 1 mV to spare, and the drawn core must
+keep this margin. This 40-sample run is not part of `make crossings`.
+
+## Not run
+
+These parts were left out of the crossings run:
+- the power bench, which is stated at typical only
+- the comparator offset with its full 40 samples
+- headroom at ff_passives_high, which is at 1.98 V
+- fast process at 1.62 V and 100 C with high resistors and capacitors
+- the conversion in low-power mode and at 50 C
+- the extracted core, which does not exist yet
