@@ -1,16 +1,18 @@
 # ragtempsense build and test
 
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PNP_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gates sim test pytest signoff crossings clean
+.PHONY: all rtl gates gds sim test pytest signoff crossings clean
 
-all: rtl gates
+all: rtl gates gds
 
 # control for co-simulation
 rtl: build/rtl/ragtempsense_control.vvp
@@ -30,6 +32,12 @@ build/synth/ragtempsense_control.json: rtl/ragtempsense_control.sv synth/ragtemp
 build/synth/ragtempsense_control_gates.spice: build/synth/ragtempsense_control.json ragtempsense/gatenet.py
 	$(PYTHON) -m ragtempsense.gatenet $< $(CELL_SPICE) $@
 
+# drawn core
+# Always redrawn, because it takes a second and a planted fault patches the script in place.
+gds:
+	@mkdir -p build/gds
+	$(PYTHON) layout/ragtempsense_core.py $(PNP_GDS) build/gds/ragtempsense_core.gds
+
 # one conversion at each end and the middle of the range
 sim: all
 	signoff sim signoff/ragtempsense.toml conversion --corner tt --at temp=0,50,100 --at lpmode=0 --out build/sim
@@ -37,10 +45,12 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# print the CPU time of each run, ngspice and the other tools included
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		TIMEFORMAT="cpu time of signoff run $$config: %U s user, %S s system, %R s wall"; \
+		time signoff run $$config || exit 1; \
 	done
 
 test: all pytest signoff

@@ -3,19 +3,19 @@
 .subckt ragtempsense_core VDD VSS VEB1 VEB2 IBUF IBCMP
 
 * loop mirror and bias outputs
-XP1 pmid1 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA unit, long for output resistance
-XP2 pmid2 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode side of the loop, same unit
-XP5 pmidbuf pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ IBUF, one unit
-XP6 pmidcmp pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ IBCMP, one unit
-XP7 vbn pgate VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ 1/8 unit, 125 nA into the vbn diode
+XP1 pmid1 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 1 uA unit, long for output resistance
+XP2 pmid2 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ diode side of the loop, same unit
+XP5 pmidbuf pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ IBUF, one unit
+XP6 pmidcmp pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ IBCMP, one unit
+XP7 vbn pgate VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1/8 unit, 125 nA into the vbn diode
 
 * sensor mirror
 * The sensor pair has its own gate line and reference to keep its 33 pF out of the PTAT loop.
-XP8 pmidref sgate VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=20 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ reference, three fingers at 0.75 uA
-XP3A pmidq1 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ area for 0.25 % pair mismatch
-XP3B pmidq1 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ second half of the VEB1 source
-XP4A pmidq2 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ same unit for VEB2
-XP4B pmidq2 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ second half of the VEB2 source
+XP8 pmidref sgate VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=20 nf=3 ad=17.4 as=17.4 pd=121.74 ps=121.74 $ reference, three fingers at 0.75 uA
+XP3A pmidq1 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ area for 0.25 % pair mismatch
+XP3B pmidq1 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ second half of the VEB1 source
+XP4A pmidq2 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ same unit for VEB2
+XP4B pmidq2 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ second half of the VEB2 source
 
 * PMOS cascodes
 XPC1 ngate vbp pmid1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves room below
@@ -27,9 +27,9 @@ XPC3 VEB1 vbp pmidq1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.3
 XPC4 VEB2 vbp pmidq2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as XPC3
 
 * NMOS cascodes
-XNC1 ngate vbn nmid1 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a small drop
-XNC2 pgate vbn nmid2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as XNC1 so both drains match
-XNC3 sgate vbn nmidref VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as XNC1
+XNC1 ngate vbn nmid1 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=2.9 as=1.45 pd=21.16 ps=10.58 $ wide for a small drop
+XNC2 pgate vbn nmid2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=2.9 as=1.45 pd=21.16 ps=10.58 $ same as XNC1 so both drains match
+XNC3 sgate vbn nmidref VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=2.9 as=1.45 pd=21.16 ps=10.58 $ same as XNC1
 
 * weak-inversion pair, K = 8
 XN1 nmid1 ngate VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide enough for weak inversion at 1 uA
@@ -52,13 +52,13 @@ XR3 deg2 deg3 VSS sky130_fd_pr__res_high_po w=0.69 l=35.5
 XR4 deg3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=35.5
 
 * cascode bias
-XNB vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, about 0.2 V above the cascode gate drive
-XNS vbp vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copies the vbn current into the vbp diode
-XPB vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leaves about 0.3 V across the mirror devices
+XNB vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, about 0.2 V above the cascode gate drive
+XNS vbp vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies the vbn current into the vbp diode
+XPB vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaves about 0.3 V across the mirror devices
 
 * start-up
 * XSU draws from vbp rather than VDD. Once the core runs, vbp - vbn stays below its threshold and the branch carries no current.
-XSU kick vbn vbp VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate, so the ramp barely couples into vbn
+XSU kick vbn vbp VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate, so the ramp barely couples into vbn
 XSD kick ngate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outruns XSU once ngate rises
 * The sensor gate carries about 33 pF, which its own 0.75 uA would take tens of microseconds to slew. XSJ kicks it together with the loop.
 XSI pgate kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong kick on the loop gate
@@ -92,28 +92,5 @@ XQD13 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD16 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* wire estimates
-CWPGATE pgate VSS 10f
-CWSGATE sgate VSS 10f
-CWNGATE ngate VSS 5f
-CWVBN vbn VSS 5f
-CWVBP vbp VSS 5f
-CWKICK kick VSS 2f
-CWPTAT ptat VSS 3f
-CWNMID1 nmid1 VSS 2f
-CWNMID2 nmid2 VSS 3f
-CWNMIDREF nmidref VSS 2f
-CWPMID1 pmid1 VSS 2f
-CWPMID2 pmid2 VSS 2f
-CWPMIDQ1 pmidq1 VSS 3f
-CWPMIDQ2 pmidq2 VSS 3f
-CWPMIDBUF pmidbuf VSS 2f
-CWPMIDCMP pmidcmp VSS 2f
-CWPMIDREF pmidref VSS 2f
-CWVEB1 VEB1 VSS 5f
-CWVEB2 VEB2 VSS 5f
-CWIBUF IBUF VSS 5f
-CWIBCMP IBCMP VSS 5f
 
 .ends ragtempsense_core

@@ -144,3 +144,57 @@ shortest bench that shows it.
        conversion even when the rule is broken.
      - Not covered yet: the logic bench that changes MODE with long and short START pulses.
        Listed in ``signoff/pending``.
+
+A third reading covered the drawn core, the model and the logic before they were built. Its five
+cases are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - high
+     - Once the macro configuration names the core's layout, every bench simulates the extracted
+       core, so a fault that patches only ``cells/ragtempsense_core.spice`` never reaches a
+       simulation. Benches read ``xcore.ptat``, which a changed layout shows only if it is
+       labelled.
+     - Each core fault patches the schematic and ``layout/ragtempsense_core.py`` together, and its
+       build entry redraws the GDS. The net ``ptat`` is labelled on metal 3 in the core's top cell.
+     - The planted fault ``startup_disconnected`` (both files) in both configurations, caught by
+       startup in ``signoff/ragtempsense.toml`` and by core_startup in
+       ``signoff/ragtempsense_core.toml``. The pnp fault for the model is not built yet.
+   * - D2
+     - medium
+     - The trim is taken in fast mode while the comparator offset differs between modes, so a chip
+       can read about 2 C off in low-power mode with no figure showing it.
+     - The model converts its chips again in low-power mode with their fast-mode trim and prints
+       ``model.inaccuracy_lowpower_c``.
+     - Not covered yet: the model is not built. Listed in ``signoff/pending``.
+   * - D3
+     - medium
+     - Mismatch modelled as a kT/q gain misses the pnp term's growth with temperature and the
+       mirror's offset, about 0.27 C at 100 C, with the wrong sign for the pnp term.
+     - The core's mismatch samples run at 0, 35 and 100 C and each curve is fitted with a constant,
+       a PTAT and a T·ln T term.
+     - Not covered yet: the model is not built. Listed in ``signoff/pending``.
+   * - D4
+     - medium
+     - A drawn dummy finger with its gate on a mirror's gate line and drain and source on VDD reads
+       about −90 mV in the headroom command and fails saturation_margin on every sample.
+     - Dummy gates go to their own rail in the drawing, and the headroom command skips devices
+       whose drain and source are one net.
+     - ``tests/test_headroom.py`` (a dummy on a gate line is left out); ``headroom`` at ss_cold on
+       the extracted core (row saturation_margin).
+   * - D5
+     - medium
+     - With every flip-flop unknown and START low, AZ1 stays unknown until the third falling edge
+       and CODE stays unknown for ever.
+     - The falling-edge flop takes the synchronised START, and CODE clears on a condition that
+       holds from any start state.
+     - Not covered yet: the RTL is unchanged and the reset test (logic_reset) is not built.
+       Listed in ``signoff/pending``.
