@@ -2,7 +2,12 @@
 
 .subckt ragtempsense_core VDD VSS VEB1 VEB2 IBUF IBCMP
 
+* Sizes and junction areas follow layout/ragtempsense_core.py. Its dummy fingers have every
+* terminal on their own rail, so LVS drops them and they are not listed here, while the
+* sixteen dummy pnps are.
+
 * loop mirror and bias outputs
+* Each unit is two fingers of 10 um, drawn common-centroid with a dummy at each row end.
 XP1 pmid1 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 1 uA unit, long for output resistance
 XP2 pmid2 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ diode side of the loop, same unit
 XP5 pmidbuf pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ IBUF, one unit
@@ -10,6 +15,7 @@ XP6 pmidcmp pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 p
 XP7 vbn pgate VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1/8 unit, 125 nA into the vbn diode
 
 * sensor mirror
+* 19 equal fingers in a 5 by 4 common-centroid array, inside a ring of dummy fingers.
 * The sensor pair has its own gate line and reference to keep its 33 pF out of the PTAT loop.
 XP8 pmidref sgate VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=20 nf=3 ad=17.4 as=17.4 pd=121.74 ps=121.74 $ reference, three fingers at 0.75 uA
 XP3A pmidq1 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ area for 0.25 % pair mismatch
@@ -32,6 +38,7 @@ XNC2 pgate vbn nmid2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=2.9 as=1.4
 XNC3 sgate vbn nmidref VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=2.9 as=1.45 pd=21.16 ps=10.58 $ same as XNC1
 
 * weak-inversion pair, K = 8
+* Drawn 3 by 3, XN1 in the centre of the eight XN2 units, a dummy finger at each row end.
 XN1 nmid1 ngate VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide enough for weak inversion at 1 uA
 XN2A nmid2 ngate ptat VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one of eight units
 XN2B nmid2 ngate ptat VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one of eight units
@@ -46,6 +53,7 @@ XN2H nmid2 ngate ptat VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ad=2.9 as=4.35 p
 XN3 nmidref ngate VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=2 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ three fingers of XN1, 0.75 uA
 
 * degeneration, 73 kohm
+* Drawn side by side with a dummy strip at each end.
 XR1 ptat deg1 VSS sky130_fd_pr__res_high_po w=0.69 l=35.5 $ four equal segments set 1 uA at tt
 XR2 deg1 deg2 VSS sky130_fd_pr__res_high_po w=0.69 l=35.5
 XR3 deg2 deg3 VSS sky130_fd_pr__res_high_po w=0.69 l=35.5

@@ -32,7 +32,6 @@ LICON_PITCH = 0.34
 MCON_PITCH = 0.36
 SD = 0.29
 ENDCAP = 0.13
-GATE_HEAD = 0.44
 IMPLANT = 0.125
 WELL = 0.18
 
@@ -208,6 +207,8 @@ class Drawer:
         return heads
 
 
+# pnp array
+
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 PNP_PITCH = 6.7
 
@@ -273,6 +274,8 @@ def draw_pnp(d, pnp, x, y):
     veb2 = d.rect(MET2, c1x - 0.6, c3y, c1x + 0.6, y1)
     return {"VEB1": [veb1], "VEB2": [veb2], "bbox": db.DBox(x0, y0, x1, y1)}
 
+
+# NMOS group and resistor
 
 UNIT_W = 5.0
 UNIT_L = 2.0
@@ -471,6 +474,9 @@ def draw_nmos(d, x, y):
     return stubs
 
 
+# PMOS group
+
+# sensor mirror rows (A is XP3, B is XP4, R is XP8, d a dummy)
 SENSOR_PATTERN = ["ABRBA", "BARAB", "ABdBA", "BARAB"]
 SENSOR_NETS = {"A": "pmidq1", "B": "pmidq2", "R": "pmidref"}
 
@@ -492,7 +498,6 @@ SENSOR_WIDTH = 20.0
 LOOP_WIDTH = 10.0
 EDGE = 1.68
 RING_INSET = 0.18
-RING = 0.5
 
 # heights above the group's lower edge
 CASCODE_Y = 2.5
@@ -759,6 +764,8 @@ def draw_pmos(drawer, x, y):
     result["bbox"] = db.DBox(x, y, x + width, y + height)
     return result
 
+
+# assembly
 
 GAP = 0.3
 

@@ -32,6 +32,8 @@ def bias_nets(devices, ports=()):
     A gate line that a switch passes on to a net inside one block is a gate line too, but
     never one that crosses a block boundary, where a switch is a signal path.
     """
+    # leave out drawn dummies, whose gate, drain and source sit on one rail
+    devices = [d for d in devices if d.drain != d.source]
     nets = {d.gate for d in devices if d.gate == d.drain}
     by_source = {}
     for device in devices:

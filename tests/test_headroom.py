@@ -123,3 +123,12 @@ def test_dummy_finger_on_a_gate_line_is_left_out():
     assert dummy.gate == "xs.sgate" and dummy.drain == dummy.source == "vdd"
     chosen = {d.path for d in headroom.bias_devices(devices)}
     assert chosen == {"xs.xp1", "xs.xp2"}
+
+
+def test_rail_tied_dummies_make_no_gate_line_of_a_rail():
+    subcircuits = netlist.read_files([DUMMY])
+    devices = netlist.flatten(subcircuits, "sensor", "xs",
+                              {"vdd": "vdd", "vss": "0", "out1": "out1", "out2": "out2"})
+    assert not {"vdd", "0"} & headroom.bias_nets(devices)
+    chosen = {d.path for d in headroom.bias_devices(devices)}
+    assert "xs.xs1" not in chosen
