@@ -117,3 +117,27 @@ These parts were left out of the crossings run:
 - fast process at 1.62 V and 100 C with high resistors and capacitors
 - the conversion in low-power mode and at 50 C
 - the extracted core, which does not exist yet
+
+## Drawn core
+
+Once the core was drawn, `signoff/ragtempsense.toml` named its layout, so the same `make crossings`
+simulates the extracted core, with the buffer, DAC and comparator still as schematics. The run at
+commit a57da76 on 2026-12-23 took about 8 minutes on three cores, and every row was met at every
+crossing. The buffer_loop figures differ from the first run also because that bench now carries
+the comparator on TOP.
+
+| Bench | Figure | ss_cold | ss_passives_low | ff_hot at 1.62 V | ff_passives_high |
+|---|---|---|---|---|---|
+| startup | settle_us | 4.6 us | 7.2 us | 3.6 us | 7.9 us |
+| buffer_loop | phase_margin_deg, fast and low-power | 72.8 and 68.8 deg | 71.1 and 65.1 deg | 68.5 and 67.1 deg | 70.2 and 71.3 deg |
+| noise | input_noise_uv | 20.8 uV | 23.7 uV | 28.0 uV | 24.1 uV |
+| comparator_offset | largest 3σ end, fast and low-power | −0.037 and −0.037 mV | −0.059 and −0.037 mV | −0.028 and −0.044 mV | −0.036 and −0.029 mV |
+| headroom | margin_mv, least of 3 samples | 111.9 mV | 63.2 mV | 59.3 mV | not run (1.98 V) |
+| conversion | code_error_lsb at 0 and 100 C | −0.64 and +0.10 LSB | +0.18 and −0.43 LSB | −0.67 and −0.06 LSB | −0.32 and −0.46 LSB |
+
+The headroom at ss_passives_low, which had only 0.7 mV to spare on the schematic, was run again
+with the row's 40 samples on the extracted core (`signoff sim
+signoff/crossings/ragtempsense_crossings.toml headroom --corner ss_passives_low -j 6`, outside
+`make crossings`). The least margin is 57.1 mV (sample 12), from 57.1 to 70.5 mV over the 40
+samples, and it sits on a finger of the NMOS cascode XNC2 in every sample.
+

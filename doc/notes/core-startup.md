@@ -17,3 +17,14 @@ The pull-up is now a pfet_01v8_lvt of W=0.42 L=1 from vbp, gated by vbn. Its sma
 ## Start-up fault
 
 A copy of the core without the start-up branch (XSU, XSD, XSI and XSJ removed) was run in the startup bench at tt, ss_cold and ff_hot. The transient rests at zero current at all three corners (I_P below 0.002 uA) and settle_us reads 1e6. Even the operating point lands at zero current in that copy. Removing only the two injectors, or only XSU, gives the same transient result, while the operating point still finds the working state.
+
+## Extracted core
+
+With the core drawn, `signoff sim signoff/ragtempsense_core.toml startup` settles in 2.2, 4.6 and
+2.2 us at tt, ss_cold and ff_hot, against 10.3 and 12.6 us at tt and ss_cold for the schematic in
+the same run with `--schematic`. A plain ngspice run of the ss_cold deck on the extracted netlist
+shows I_P at 0.002 uA 8 us into the ramp, 0.99 uA at 10 us and 0.83 uA, its operating point, by
+14 us. The extracted gate lines carry far more capacitance than the schematic's wire estimates
+(sgate 382 fF, 253 fF of it to VDD, and pgate 150 fF), and the loop now turns on at the end of the
+ramp instead of some 10 us after it. The fault that leaves XSI and XSJ out still rests at zero
+current at all three corners on the extracted core.
