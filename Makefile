@@ -10,7 +10,7 @@ CELL_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gates gds sim test pytest signoff crossings clean
+.PHONY: all rtl gates gds plot sim test pytest signoff crossings clean
 
 all: rtl gates gds
 
@@ -37,6 +37,10 @@ build/synth/ragtempsense_control_gates.spice: build/synth/ragtempsense_control.j
 gds:
 	@mkdir -p build/gds
 	$(PYTHON) layout/ragtempsense_core.py $(PNP_GDS) build/gds/ragtempsense_core.gds
+
+# layout picture for the docs
+plot: gds
+	$(PYTHON) layout/plot_core.py build/gds/ragtempsense_core.gds doc/ragtempsense_core.png
 
 # one conversion at each end and the middle of the range
 sim: all

@@ -67,11 +67,34 @@ At the typical corner in fast mode, the same run converts as follows.
 The kit's pnp model gives ΔV_EB about 1.3 % above (kT/q)·ln 8, with ideal equal currents too, so
 the back end must take its curve from transistor runs and not from the textbook expression.
 
+## Drawn core
+
+The PTAT generator and sensor core, `ragtempsense_core`, is drawn by `layout/ragtempsense_core.py`
+with klayout.db, checked in Magic (DRC, extraction of capacitance) and netgen (LVS), and simulated
+from its extracted netlist in every bench. The buffer, DAC and comparator are still schematics.
+
+| Group | Drawn as |
+|---|---|
+| pnp array | the kit's pnp_05v5_W3p40L3p40 cell in a 5 by 5 array, Q1 in the centre, the eight Q2 around it, sixteen dummies outside, collector rings merged into one p+ grid and ring |
+| Sensor mirror | 19 equal fingers of 20/20 (reference 3, each pnp source 8) in a 5 by 4 common-centroid array inside a ring of dummy fingers |
+| Loop mirror | XP1, XP2, XP5 and XP6 as two fingers of 10/20 each, common-centroid in two rows with end dummies |
+| NMOS pair | XN1 in the centre of the eight XN2 units, 3 by 3, a dummy finger at each row end |
+| Resistor | four res_high_po segments side by side with a dummy strip at each end |
+| Rings | an n+ ring and n+ rungs around and through the PMOS n-well, p+ rings around the NMOS group and the pnp array |
+
+Every dummy has its terminals on its own rail. The ports and the net `ptat` are labelled on metal in
+the top cell. The core measures 150.6 by 220.5 um, 33,188 um² (0.033 mm², against a goal of
+0.05 mm²), from `signoff run signoff/ragtempsense_core.toml` at commit f7b5b6d, which passed DRC,
+LVS, pex, core_startup at every corner and both of its planted faults. The picture
+`doc/ragtempsense_core.png` is made from the GDS by `layout/plot_core.py` (`make plot`).
+
+![ragtempsense_core](doc/ragtempsense_core.png)
+
 ## Tools
 
 You need these on PATH: ngspice 45 with XSPICE and the Icarus co-simulation library (ivlng),
-Icarus Verilog, Verilator, Yosys with read_slang, Python 3 with the packages in
-`requirements.txt`, and the sky130A PDK under `PDK_ROOT`. The project also needs the sign-off
+Icarus Verilog, Verilator, Yosys with read_slang, Magic and netgen, Python 3 with the packages in
+`requirements.txt` (KLayout's Python module draws the core), and the sky130A PDK under `PDK_ROOT`. The project also needs the sign-off
 command `signoff`, which judges every row of the specification against the benches. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`.
@@ -81,6 +104,8 @@ These commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the control, then converts once at the typical corner at 0, 50 and 100 C and prints each code beside 6144·ΔV_EB/V_EB2 of the same run |
+| `make gds` | Draws the core into `build/gds/ragtempsense_core.gds` (part of `make all`) |
+| `make plot` | Redraws `doc/ragtempsense_core.png`, the picture of the drawn core, from that GDS |
 | `make test` | Runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | Builds the control, then runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (results in `doc/crossings.md`) |
 
@@ -115,6 +140,7 @@ The bias generator and sensor core keep their currents in both modes, so one tri
 
 | Folder | Contents |
 |---|---|
+| `layout/` | The klayout.db script that draws the core, and the script that pictures it |
 | `cells/` | One SPICE subcircuit per analog block, and the two levels above them (`ragtempsense_analog`, `ragtempsense`) |
 | `rtl/` | The conversion control in SystemVerilog |
 | `synth/` | The Yosys script that maps the control to sky130_fd_sc_hd |
@@ -122,4 +148,4 @@ The bias generator and sensor core keep their currents in both modes, so one tri
 | `ragtempsense/` | Python: gate-level netlist writer, headroom bench, SPICE reader |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list, and in `signoff/crossings/` the configuration of the crossings run, which CI does not run |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
-| `doc/` | Design review table and design notes |
+| `doc/` | Design review table, design notes, the crossings record and the layout picture |
