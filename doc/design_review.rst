@@ -97,9 +97,9 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
      - Counted by runs, CI came to 180 to 210 CPU-minutes against 150.
      - Power over one settled conversion, whole-circuit runs from an operating point, faults on
        short benches.
-     - Not covered yet: ``signoff run`` prints only the total time of its spec group (910 s of
-       wall time on 8 cores in the CI run), not each bench's CPU time. Listed in
-       ``signoff/pending``.
+     - ``make signoff`` prints the CPU time of each ``signoff run``. In the CI run of commit
+       c6ec6a4 named in the README, the macro configuration took 87.5 CPU-minutes and the core's
+       0.5, against 150.
 
 A second reading of the plan, with no simulation, added four cases. Each was checked with the
 shortest bench that shows it.
@@ -188,8 +188,9 @@ cases are below.
        about −90 mV in the headroom command and fails saturation_margin on every sample.
      - Dummy gates go to their own rail in the drawing, and the headroom command skips devices
        whose drain and source are one net.
-     - ``tests/test_headroom.py`` (a dummy on a gate line is left out); ``headroom`` at ss_cold on
-       the extracted core (row saturation_margin).
+     - ``tests/test_headroom.py`` (a dummy on a gate line, and dummies tied to a rail, are left
+       out); ``headroom`` at ss_cold on the extracted core (row saturation_margin), 94.0 mV least
+       over 40 samples in the CI run of commit c6ec6a4.
    * - D5
      - medium
      - With every flip-flop unknown and START low, AZ1 stays unknown until the third falling edge

@@ -30,31 +30,41 @@ trim and returns temperature.
 
 ## Results
 
-Every figure below comes from the sign-off run named under the table, on the schematic netlists
-(no block is drawn yet). Rows judged by the Python model, the logic benches and the flow are not
-built yet and stand in `signoff/pending`, as do the drawn core and three of the planted faults.
+Every figure below comes from the CI run named under the table. Every bench simulates the drawn
+core from its extracted netlist (Magic, capacitance only), while the buffer, DAC, comparator and
+kit cells are still simulated from their SPICE netlists, which `signoff` reports as "met on the
+schematic". Rows judged by the Python model, the logic benches and the flow are not built yet and
+stand in `signoff/pending`, as do two of the planted faults.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −0.21 LSB | tt, 0 C, low-power | schematic | met |
-| code_corners: the same at every corner, fast mode | ±4 LSB | −0.62 LSB | ff_hot, 0 C | schematic | met |
-| comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.070 mV | ss_cold, fast | schematic | met |
-| preamp_noise: input-referred, estimated from .noise | 40 uV | 27.6 uV | ff_hot | schematic | met |
-| saturation_margin: least VDS − VDSAT, 40 samples | ≥ 50 mV | 95.4 mV | ss_cold | schematic | met |
-| startup: bias settling after a 10 us ramp | 20 us | 12.4 us | ss_cold | schematic | met |
-| buffer_phase_margin: with the DAC and the core's pnp node | ≥ 55° | 63.4° | ff_hot, fast | schematic | met |
-| power_fast | 200 uW | 80.5 uW | tt | schematic | met |
-| power_lowpower | 100 uW | 35.4 uW | tt | schematic | met, and the 60 uW stretch row too |
+| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −0.21 LSB | tt, 0 C, low-power | extracted core, other blocks schematic | met |
+| code_corners: the same at every corner, fast mode | ±4 LSB | −0.64 LSB | ff_hot, 0 C | extracted core, other blocks schematic | met |
+| comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.066 mV | ss_cold, fast | extracted core, other blocks schematic | met |
+| preamp_noise: input-referred, estimated from .noise | 40 uV | 27.6 uV | ff_hot | extracted core, other blocks schematic | met |
+| saturation_margin: least VDS − VDSAT, 40 samples | ≥ 50 mV | 94.0 mV | ss_cold | extracted core, other blocks schematic | met |
+| startup: bias settling after a 10 us ramp | 20 us | 4.6 us | ss_cold | extracted core | met |
+| buffer_phase_margin: with the DAC, the comparator and the core's pnp node | ≥ 55° | 66.5° | tt, low-power | extracted core, other blocks schematic | met |
+| power_fast | 200 uW | 80.5 uW | tt | extracted core, other blocks schematic | met |
+| power_lowpower | 100 uW | 35.4 uW | tt | extracted core, other blocks schematic | met, and the 60 uW stretch row too |
+| core_startup: the drawn core alone | 20 us | 4.6 us | ss_cold | extracted core | met |
 | inaccuracy (model), model_agreement | 2.5 C, ±3 LSB | | | | pending: the model is not built |
 | logic_icarus, logic_verilator, logic_reset | 0 | | | | pending: the logic benches are not built |
 | flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | | | | pending: the flow script is not built |
 
-The figures come from `make test` inside `.ci/run` on a clean clone of commit bf4fc40 with an
-empty HOME (`signoff run signoff/ragtempsense.toml`, 910 s for the spec group on 8 cores, verdict
-SIGNOFF OPEN with every failure on the pending list). An earlier run of the same kind read V_EB1 at
-the TOPRST edge itself, inside the reset switch's release dip, and gave +2.97 LSB for code_typical
-and +2.15 LSB for code_corners. The least and greatest figure of every row are in
-`build/signoff/ragtempsense/spec/table.md` after a run.
+The figures come from `make test` inside `.ci/run` on a clean clone of commit c6ec6a4, with
+`shared/` beside it and an empty HOME, on 8 cores. `signoff run signoff/ragtempsense.toml` took
+5,252 CPU-seconds (972 s of wall time) and ended SIGNOFF OPEN with every failure on the pending
+list. `signoff run signoff/ragtempsense_core.toml` took 28 CPU-seconds and ended SIGNOFF PASS (DRC,
+LVS, pex, core_startup, and both of its faults caught). The whole of CI therefore takes about
+88 CPU-minutes, against a budget of 150. The start-up fault is caught by startup and by
+core_startup, and the layout fault (three Q2 emitters off VEB2) by lvs. The least and greatest
+figure of every row are in `build/signoff/ragtempsense/spec/table.md` after a run.
+
+With the core still a schematic, the previous CI run (commit bf4fc40) gave 12.4 us for startup,
+95.4 mV for saturation_margin and 63.4° for buffer_phase_margin, the last with a 20 kohm source on
+VCM in place of the comparator. The extracted gate lines start the core at the end of the ramp
+(`doc/notes/core-startup.md`).
 
 At the typical corner in fast mode, the same run converts as follows.
 
@@ -84,8 +94,8 @@ from its extracted netlist in every bench. The buffer, DAC and comparator are st
 
 Every dummy has its terminals on its own rail. The ports and the net `ptat` are labelled on metal in
 the top cell. The core measures 150.6 by 220.5 um, 33,188 um² (0.033 mm², against a goal of
-0.05 mm²), from `signoff run signoff/ragtempsense_core.toml` at commit f7b5b6d, which passed DRC,
-LVS, pex, core_startup at every corner and both of its planted faults. The picture
+0.05 mm²), from `signoff run signoff/ragtempsense_core.toml` in the CI run of commit c6ec6a4
+named under Results. The picture
 `doc/ragtempsense_core.png` is made from the GDS by `layout/plot_core.py` (`make plot`).
 
 ![ragtempsense_core](doc/ragtempsense_core.png)
