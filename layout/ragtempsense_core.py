@@ -394,7 +394,7 @@ def draw_nmos(d, x, y):
     d.via1(x, level["VSS"] - 0.16, x + RING, level["VSS"] + 0.16)
     d.via1(x1 - RING, level["VSS"] - 0.16, x1, level["VSS"] + 0.16)
 
-    def rise(box, net, top=None):
+    def rise(box, net):
         """Extend a met1 strip up to its channel track and drop a via1 there."""
         d.rect(MET1, box.left, box.top, box.right, level[net] + 0.16)
         d.via1(box.left, level[net] - 0.16, box.right, level[net] + 0.16)
@@ -789,7 +789,6 @@ def channel(d, y0, nets):
         for px, py in pins:
             d.rect(MET3, px - 0.3, min(py, y - 0.185), px + 0.3, max(py, y + 0.185))
             d.via2(px - 0.3, y - 0.185, px + 0.3, y + 0.185)
-    return y0 + 1.0 + len(nets) * CHANNEL_PITCH
 
 
 def draw_core(layout, pnp_gds):

@@ -115,10 +115,14 @@ def test_diode_switch_and_start_up_devices_are_left_out():
 DUMMY = Path(__file__).parent / "cases" / "netlist" / "dummy.spice"
 
 
-def test_dummy_finger_on_a_gate_line_is_left_out():
+def dummy_devices():
     subcircuits = netlist.read_files([DUMMY])
-    devices = netlist.flatten(subcircuits, "sensor", "xs",
-                              {"vdd": "vdd", "vss": "0", "out1": "out1", "out2": "out2"})
+    return netlist.flatten(subcircuits, "sensor", "xs",
+                           {"vdd": "vdd", "vss": "0", "out1": "out1", "out2": "out2"})
+
+
+def test_dummy_finger_on_a_gate_line_is_left_out():
+    devices = dummy_devices()
     dummy = next(d for d in devices if d.path == "xs.xpd")
     assert dummy.gate == "xs.sgate" and dummy.drain == dummy.source == "vdd"
     chosen = {d.path for d in headroom.bias_devices(devices)}
@@ -126,9 +130,7 @@ def test_dummy_finger_on_a_gate_line_is_left_out():
 
 
 def test_rail_tied_dummies_make_no_gate_line_of_a_rail():
-    subcircuits = netlist.read_files([DUMMY])
-    devices = netlist.flatten(subcircuits, "sensor", "xs",
-                              {"vdd": "vdd", "vss": "0", "out1": "out1", "out2": "out2"})
+    devices = dummy_devices()
     assert not {"vdd", "0"} & headroom.bias_nets(devices)
     chosen = {d.path for d in headroom.bias_devices(devices)}
     assert "xs.xs1" not in chosen

@@ -1,4 +1,4 @@
-* PMOS mirror with a dummy finger on its gate line
+* PMOS mirror with dummy fingers, one on its gate line and two tied to a rail
 .subckt sensor VDD VSS OUT1 OUT2
 XPR sgate sgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
 XP1 OUT1 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
