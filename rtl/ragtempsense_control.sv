@@ -25,7 +25,6 @@ module ragtempsense_control (
   logic       busy;
   logic [3:0] cycle;
   logic [3:0] next_cycle;
-  logic [1:0] low_count;
   logic       az1_rise;
   logic       az1_fall;
   logic       latch_window;
@@ -47,18 +46,13 @@ module ragtempsense_control (
     cycle <= start_sync ? next_cycle : 4'd0;
   end
 
-  // count idle cycles, clear the code after three
-  always_ff @(posedge clk) begin
-    if (start_sync) low_count <= 2'd0;
-    else if (low_count != 2'd3) low_count <= low_count + 2'd1;
-  end
-
   // successive approximation register
   // The decision on the bit under test is on cmp at the rising edge after its latch pulse.
+  // The code clears on start_sync alone, because that is the first flop known after power-up.
   always_ff @(posedge clk) begin
     if (!start_sync) begin
       bits <= 10'd0;
-      if (low_count == 2'd2) code <= 10'd0;
+      code <= 10'd0;
     end else if (next_cycle == 4'd3) begin
       bits <= 10'b10_0000_0000;
     end else if (next_cycle >= 4'd4 && next_cycle <= 4'd12) begin
@@ -72,9 +66,9 @@ module ragtempsense_control (
     end
   end
 
-  // take the mode in idle and at each return to sampling
+  // take the mode in idle
   always_ff @(posedge clk) begin
-    if (!start_sync || next_cycle == LAST_CYCLE) lp <= mode;
+    if (!start_sync) lp <= mode;
   end
 
   // sampling and auto-zero phases
@@ -86,8 +80,10 @@ module ragtempsense_control (
   end
 
   // release AZ1 at the falling edge of cycle 2
+  // This flop reads start_sync rather than busy, so AZ1 is known two rising edges after
+  // power-up. A cycle 2 that START low will end keeps AZ1 high.
   always_ff @(negedge clk) begin
-    az1_fall <= !(busy && cycle == 4'd2);
+    az1_fall <= !(start_sync && cycle == 4'd2);
   end
 
   assign az1 = az1_rise & az1_fall;
