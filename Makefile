@@ -46,6 +46,11 @@ plot: gds
 sim: all
 	signoff sim signoff/ragtempsense.toml conversion --corner tt --at temp=0,50,100 --at lpmode=0 --out build/sim
 
+# control benches in Icarus and Verilator, outside signoff
+.PHONY: logic
+logic:
+	$(PYTHON) -m ragtempsense.logic
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
