@@ -1,0 +1,53 @@
+# Control: unknown outputs after power-up
+
+The control has no reset pin. After power-up, three rising clock edges with START low must bring
+every output to a known value, because the analog blocks start sampling on those levels and the
+back end must read CODE as 0 rather than as a stale or random code.
+
+## Cause
+
+The power-up test in Icarus starts every flip-flop at X and holds START low for three rising
+edges. The RTL before the fix left two outputs unknown:
+
+| Output | Why it stayed unknown |
+|---|---|
+| AZ1 | AZ1 is the AND of a rising-edge and a falling-edge flop. The falling-edge flop read `busy`, which is known only after the third rising edge, so AZ1 stayed X with CLK high until the falling edge after it. |
+| CODE | CODE cleared when an idle counter reached 2. The counter only counted up from its own value, so from X it never left X, and CODE stayed unknown for ever. |
+
+Two-state simulators such as Verilator start every flop at a value and cannot show either case.
+
+## Fix
+
+The falling-edge flop now reads `start_sync`, the second synchroniser stage, which is known after
+the second rising edge. It releases AZ1 at the falling edge of cycle 2 as before. A cycle 2 that
+START low is about to end keeps AZ1 high, which is the idle level anyway.
+
+CODE now clears at every rising edge where `start_sync` is low, so it is 0 at the third rising edge
+with START low, from any start state. The idle counter is gone. CODE is still valid while DONE is
+high, because an abort that the control sees while DONE is high takes effect only at the rising
+edge that ends DONE.
+
+LP now takes MODE only in idle. Before the fix it also took MODE at the rising edge of cycle 13, so
+a MODE change with START held high moved LP while the control was still busy.
+
+## Results
+
+You can run the benches with `make logic`, or as the sign-off bench `logic`. The figures below come
+from `signoff sim signoff/ragtempsense.toml logic --corner tt -j 2` on commit 40926be.
+
+| Figure | Before the fix | After the fix |
+|---|---|---|
+| logic.unknown_outputs (Icarus power-up test) | 2 (AZ1, CODE) | 0 |
+| logic.icarus_failures | 274 | 0 |
+| logic.verilator_failures | not run | 0 |
+
+The "before" figures come from the same testbenches run in Icarus by hand on the RTL of commit
+11f92eb. Its bench failures are CODE unknown for the first conversions after the four idle cycles
+at the start, and LP following MODE at cycle 13 with START high.
+
+The synthesised netlist (`build/synth/ragtempsense_control.v`) was also run by hand in Icarus with
+the kit's functional cell models and zero delay, against both testbenches, with 0 failures and 0
+unknown outputs. That run is not part of CI. The conversion bench at tt, 50 C, fast mode
+(`signoff sim signoff/ragtempsense.toml conversion --corner tt --at temp=50 --at lpmode=0 -j 2`,
+commit 9933529, core extracted, other blocks schematic) gives code 603 against 602.93, an error of
+0.07 LSB. The power bench, which runs the gate netlist as transistors, was not run after the fix.
