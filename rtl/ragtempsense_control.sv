@@ -66,9 +66,11 @@ module ragtempsense_control (
     end
   end
 
-  // take the mode in idle
+  // take the mode in idle and at each return to sampling
+  // The second take lets LP follow MODE within one conversion when a START low pulse is too
+  // short for the synchroniser, so a fast clock never keeps running at quarter bias.
   always_ff @(posedge clk) begin
-    if (!start_sync) lp <= mode;
+    if (!start_sync || next_cycle == LAST_CYCLE) lp <= mode;
   end
 
   // sampling and auto-zero phases

@@ -93,7 +93,10 @@ module ragtempsense_control_tb;
       ref_lp    <= mode;
     end else begin
       ref_cycle <= (ref_cycle == IDLE || ref_cycle == 13) ? 0 : ref_cycle + 1;
-      if (ref_cycle == 12) ref_code <= target;
+      if (ref_cycle == 12) begin
+        ref_code <= target;
+        ref_lp   <= mode;
+      end
     end
   end
 
@@ -138,14 +141,14 @@ module ragtempsense_control_tb;
     if (checking) check_outputs(1'b0);
   end
 
-  // check that LP holds while converting
+  // check that LP holds from the first sampling cycle to the last decision
   logic previous_lp = 1'b0;
 
   always @(posedge clk) begin
     #1;
     if (checking) begin
       checks++;
-      if (ref_cycle != IDLE && lp !== previous_lp)
+      if (ref_cycle != IDLE && ref_cycle != 13 && lp !== previous_lp)
         fail($sformatf("LP changed from %b to %b in cycle %0d", previous_lp, lp, ref_cycle));
     end
     previous_lp = lp;
@@ -328,11 +331,9 @@ module ragtempsense_control_tb;
     end
   endtask
 
-  // change MODE while converting, which LP must not follow until idle
+  // change MODE while converting, which LP follows only at the return to sampling
   task automatic change_mode_while_converting(input logic new_mode);
-    logic old_mode;
     $display("tb: MODE to %b with START high", new_mode);
-    old_mode = lp;
     target = targets[50 + new_mode];
     drive_start(1'b1);
     wait_for_cycle(5);
@@ -340,13 +341,34 @@ module ragtempsense_control_tb;
     repeat (2) begin
       @(posedge done);
       checks++;
-      if (lp !== old_mode) fail($sformatf("LP followed MODE to %b with START high", lp));
+      if (lp !== new_mode)
+        fail($sformatf("LP is %b at DONE after MODE went to %b with START high", lp, new_mode));
     end
     drive_start(1'b0);
     repeat (3) @(posedge clk);
     #(half_period_ns / 2);
     checks++;
     if (lp !== new_mode) fail($sformatf("LP is %b in idle, MODE %b", lp, new_mode));
+  endtask
+
+  // change MODE under a START low pulse that no rising edge sees
+  task automatic change_mode_missed_pulse(input logic new_mode);
+    $display("tb: MODE to %b under a START pulse too short for the synchroniser", new_mode);
+    target = targets[52 + new_mode];
+    drive_start(1'b1);
+    wait_for_cycle(5);
+    @(posedge clk);
+    #(half_period_ns / 2);
+    start = 1'b0;
+    mode = new_mode;
+    #(half_period_ns / 2);
+    start = 1'b1;
+    repeat (2) begin
+      @(posedge done);
+      checks++;
+      if (lp !== new_mode)
+        fail($sformatf("LP is %b at DONE after a missed START pulse and MODE %b", lp, new_mode));
+    end
   endtask
 
   task automatic run_mode_changes;
@@ -356,6 +378,8 @@ module ragtempsense_control_tb;
     change_mode_in_idle(1'b0, 1);
     change_mode_while_converting(1'b1);
     change_mode_while_converting(1'b0);
+    change_mode_missed_pulse(1'b1);
+    change_mode_missed_pulse(1'b0);
     drive_start(1'b0);
     repeat (4) @(posedge clk);
     #(half_period_ns / 2);

@@ -141,7 +141,8 @@ The bias generator and sensor core keep their currents in both modes, so one tri
   has settled before the first conversion.
 - Change MODE or the clock frequency only while START is low, and hold START low for at least three
   rising clock edges around such a change. A shorter low pulse may not be seen by the START
-  synchroniser, and the control then keeps the old bias, because it takes MODE only in idle.
+  synchroniser, and the conversion in progress then runs with the old bias. The control also takes
+  MODE at every return to sampling, so the bias follows MODE from the next conversion on.
 - Read CODE while DONE is high. The control has no reset pin. After power-up, or whenever START
   falls, three rising clock edges with START low bring every output to a known value and clear CODE
   to 0, which the back end refuses as out of range (300 to 960).

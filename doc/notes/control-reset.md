@@ -27,27 +27,27 @@ with START low, from any start state. The idle counter is gone. CODE is still va
 high, because an abort that the control sees while DONE is high takes effect only at the rising
 edge that ends DONE.
 
-LP now takes MODE only in idle. Before the fix it also took MODE at the rising edge of cycle 13, so
-a MODE change with START held high moved LP while the control was still busy.
+LP is unchanged. It takes MODE in idle and at the rising edge of cycle 13, where the control
+returns to sampling, so it never moves between the first sampling cycle and the last decision.
 
 ## Results
 
 You can run the benches with `make logic`, or as the sign-off bench `logic`. The figures below come
-from `signoff sim signoff/ragtempsense.toml logic --corner tt -j 2` on commit 40926be.
+from `signoff sim signoff/ragtempsense.toml logic --corner tt -j 1`, with the testbenches of the
+commit that carries this note.
 
-| Figure | Before the fix | After the fix |
+| Figure | RTL of commit 11f92eb | Mended RTL |
 |---|---|---|
 | logic.unknown_outputs (Icarus power-up test) | 2 (AZ1, CODE) | 0 |
-| logic.icarus_failures | 274 | 0 |
-| logic.verilator_failures | not run | 0 |
+| logic.icarus_failures | 202 | 0 |
+| logic.verilator_failures | 169 | 0 |
 
-The "before" figures come from the same testbenches run in Icarus by hand on the RTL of commit
-11f92eb. Its bench failures are CODE unknown for the first conversions after the four idle cycles
-at the start, and LP following MODE at cycle 13 with START high.
+Most failures of the old RTL are CODE still unknown after the idle cycles at the start and after
+aborts. Verilator starts every flop at 0, so it shows fewer.
 
-The synthesised netlist (`build/synth/ragtempsense_control.v`) was also run by hand in Icarus with
-the kit's functional cell models and zero delay, against both testbenches, with 0 failures and 0
-unknown outputs. That run is not part of CI. The conversion bench at tt, 50 C, fast mode
-(`signoff sim signoff/ragtempsense.toml conversion --corner tt --at temp=50 --at lpmode=0 -j 2`,
-commit 9933529, core extracted, other blocks schematic) gives code 603 against 602.93, an error of
-0.07 LSB. The power bench, which runs the gate netlist as transistors, was not run after the fix.
+The synthesised netlist (`build/synth/ragtempsense_control.v`) was run in Icarus with the kit's
+functional cell models and zero delay against both testbenches, on the RTL of commit 9933529
+(which took MODE in idle only), with 0 failures and 0 unknown outputs. That run is not part of CI.
+The conversion bench at tt, 50 C, fast mode (`signoff sim signoff/ragtempsense.toml conversion
+--corner tt --at temp=50 --at lpmode=0 -j 2`, commit 9933529, core extracted, other blocks
+schematic) gives code 603 against 602.93, an error of 0.07 LSB.
