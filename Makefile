@@ -10,9 +10,9 @@ CELL_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gates gds plot sim test pytest signoff crossings clean
+.PHONY: all rtl flow gates gds plot sim test pytest signoff crossings clean
 
-all: rtl gates gds
+all: rtl flow gates gds
 
 # control for co-simulation
 rtl: build/rtl/ragtempsense_control.vvp
@@ -20,6 +20,16 @@ rtl: build/rtl/ragtempsense_control.vvp
 build/rtl/ragtempsense_control.vvp: rtl/ragtempsense_control.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# control through the OpenROAD flow
+# The flow script starts from an empty build/flow, so any change of the RTL or of flow/ reruns it.
+FLOW_RESULTS := build/flow/results/sky130hd/ragtempsense_control/base
+FLOW_REPORT := build/flow/reports/sky130hd/ragtempsense_control/base/ragtempsense_control_final.rpt
+
+flow: $(FLOW_REPORT)
+
+$(FLOW_REPORT): rtl/ragtempsense_control.sv $(wildcard flow/*)
+	flow/run_flow.sh
 
 # control as kit-cell transistors
 gates: build/synth/ragtempsense_control_gates.spice
