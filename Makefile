@@ -10,7 +10,7 @@ CELL_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl flow gates gds plot sim test pytest signoff crossings clean
+.PHONY: all rtl flow gates synth gds plot sim test pytest signoff crossings clean
 
 all: rtl flow gates gds
 
@@ -31,16 +31,28 @@ flow: $(FLOW_REPORT)
 $(FLOW_REPORT): rtl/ragtempsense_control.sv $(wildcard flow/*)
 	flow/run_flow.sh
 
-# control as kit-cell transistors
+# control as kit-cell transistors, routed, with its clock tree and wire loads
+# The ports follow the RTL, which is the order the macro netlist instantiates.
+CONTROL_PORTS := clk start mode cmp code done sample toprst az1 az2 latch lp bits
+
 gates: build/synth/ragtempsense_control_gates.spice
+
+build/synth/ragtempsense_control_routed.json: $(FLOW_REPORT)
+	@mkdir -p $(@D)
+	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(FLOW_RESULTS)/6_final.v; \
+		hierarchy -top ragtempsense_control; write_json $@"
+
+build/synth/ragtempsense_control_gates.spice: build/synth/ragtempsense_control_routed.json ragtempsense/gatenet.py
+	$(PYTHON) -m ragtempsense.gatenet $< $(CELL_SPICE) $@ \
+		--spef $(FLOW_RESULTS)/6_final.spef --ports "$(CONTROL_PORTS)"
+
+# control mapped by Yosys alone, without the flow
+synth: build/synth/ragtempsense_control.json
 
 build/synth/ragtempsense_control.json: rtl/ragtempsense_control.sv synth/ragtempsense_control.ys
 	@mkdir -p $(@D)
 	ln -sf $(LIBERTY) build/synth/sky130_fd_sc_hd__tt_025C_1v80.lib
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -s synth/ragtempsense_control.ys
-
-build/synth/ragtempsense_control_gates.spice: build/synth/ragtempsense_control.json ragtempsense/gatenet.py
-	$(PYTHON) -m ragtempsense.gatenet $< $(CELL_SPICE) $@
 
 # drawn core
 # Always redrawn, because it takes a second and a planted fault patches the script in place.

@@ -5,13 +5,9 @@
 * analog section
 Xanalog VDD VSS sample toprst az1 az2 latch lp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 dec ragtempsense_analog
 
-* clock buffer
-* The synthesised control has no clock tree, so one kit clock buffer gives every flip-flop the same
-* sharp edge. Fed straight from a slow host edge, the flip-flops raced and broke the cycle count.
-Xclock CLK VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_8
-
-* conversion control
-Xcontrol VDD VSS clock START MODE dec CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
+* conversion control, routed
+* CLK goes straight in, because the routed control buffers it through its own clock tree.
+Xcontrol VDD VSS CLK START MODE dec CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
 + DONE sample toprst az1 az2 latch lp b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 ragtempsense_control_gates
 
 .ends ragtempsense
