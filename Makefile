@@ -10,7 +10,7 @@ CELL_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl flow gates synth gds plot sim test pytest signoff crossings clean
+.PHONY: all rtl flow gates synth gds plot plot_control sim test pytest signoff crossings clean
 
 all: rtl flow gates gds
 
@@ -63,6 +63,10 @@ gds:
 # layout picture for the docs
 plot: gds
 	$(PYTHON) layout/plot_core.py build/gds/ragtempsense_core.gds doc/ragtempsense_core.png
+
+# routed control picture for the docs
+plot_control: flow
+	$(PYTHON) layout/plot_control.py $(FLOW_RESULTS)/6_final.gds doc/ragtempsense_control.png
 
 # one conversion at each end and the middle of the range
 sim: all
