@@ -27,8 +27,8 @@ set_input_delay -clock clk -clock_fall -max 400.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 
 # asynchronous START and MODE
-# START passes two synchronising flip-flops and MODE is taken only in idle, so neither has a
-# hold check. The bound keeps each within a tenth of a cycle of its first flip-flop.
+# START passes two synchronising flip-flops, and the host changes MODE only while START is low,
+# so neither has a hold check. The bound keeps each within a tenth of a cycle of its first flip-flop.
 set_input_delay -clock clk 0.0 [get_ports {start mode}]
 set_max_delay [expr {$period / 10}] -ignore_clock_latency -from [get_ports {start mode}]
 set_false_path -hold -from [get_ports {start mode}]
