@@ -10,7 +10,7 @@ CELL_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gates gds plot sim test pytest signoff crossings clean
+.PHONY: all rtl gates gds plot sim test pytest signoff crossings backend-constants clean
 
 all: rtl gates gds
 
@@ -81,6 +81,17 @@ crossings: all
 	$(call crossings_run,$(CROSSINGS_BLOCKS) --samples 3 --corner ff_passives_high,ff_passives_high/blocks) \
 	$(call crossings_run,$(CROSSINGS_CONVERSION) --corner ff_passives_high,ff_passives_high/conversion) \
 	exit $$status
+
+# back end constants from the nominal core at tt, outside CI
+# The fit takes the sweep that the model bench writes before it judges any chip, so it
+# goes ahead when the row itself misses, as it can with stale constants.
+BACKEND_RUN := signoff sim signoff/ragtempsense.toml model --corner tt -j 1 --out build/sim/backend
+
+backend-constants: all
+	rm -rf build/sim/backend
+	$(BACKEND_RUN) || echo "backend-constants: the model row missed or failed, fitting its sweep"
+	$(PYTHON) -m ragtempsense.fit_backend build/sim/backend/spec/model/tt/core_sweep.csv \
+		--run "$(BACKEND_RUN)"
 
 clean:
 	rm -rf build
