@@ -50,3 +50,29 @@ In plain ngspice, without the start-up file that `signoff` writes (`set ngbehavi
 `dc temp` sweep of the core gave V_EB2 32 uV away from a run with `.temp 100`, and 240 uV away on a
 mismatch sample. With that start-up file the two agree within 1 uV. The model runs one operating
 point for every temperature with its own `.temp`, which does not depend on the start-up file.
+
+## Results
+
+Each row comes from one run of `signoff sim signoff/ragtempsense.toml model --corner C -j 1`, on
+the extracted core with the other blocks as schematics. The tt run was made by
+`make backend-constants` at commit a9a9d22, the other two at commit 4e2fcae, whose code is the
+same. The error is worst at 100 C at every corner. CPU time is user plus system time of the
+whole `signoff sim` command.
+
+| Corner | inaccuracy_c | inaccuracy_lowpower_c | Mean error at 100 C, fast | Comparator offset sigma, fast and low-power | CPU time |
+|---|---|---|---|---|---|
+| tt | 1.146 C | 1.231 C | +0.33 C | 27.4 and 23.4 uV | 248 s |
+| ss_cold | 1.067 C | 1.120 C | +0.26 C | 31.2 and 26.8 uV | 249 s |
+| ff_hot | 1.322 C | 1.310 C | +0.42 C | 28.8 and 24.5 uV | 239 s |
+
+Most of the mean error comes from the back end's purely PTAT ΔV_EB. Fitted to the tt sweep, it
+misses the core's ΔV_EB by up to 71 uV, while a constant and a PTAT term would miss it by 10 uV.
+
+## What the model leaves out
+
+The noise of the pnp nodes is not in the model. The preamp's `.noise` run feeds the dac from
+sources through noiseless 13 kohm resistors, as the noise bench does, so neither the V_EB1 noise
+frozen when TOP is released nor the V_EB2 noise at each decision is counted. The comparator offset
+and the preamp noise are taken at the corner's own temperature and used at every temperature of
+the sweep, while kT/C follows the temperature. The LSB node of the dac is taken without its
+parasitic capacitance, so the nominal weights are exact binary ones.
