@@ -67,6 +67,9 @@ whole `signoff sim` command.
 
 Most of the mean error comes from the back end's purely PTAT ΔV_EB. Fitted to the tt sweep, it
 misses the core's ΔV_EB by up to 71 uV, while a constant and a PTAT term would miss it by 10 uV.
+The exact ratio of that sweep, trimmed at 35 C and read through the back end's curves without
+quantisation, is off by -0.12 C at 0 C and +0.25 C at 100 C (a scratch calculation from the tt
+run's core_sweep.csv).
 
 ## What the model leaves out
 
