@@ -82,9 +82,7 @@ def temperature(code, delta):
     codes = check_codes(code)
     delta = check_delta(delta)
 
-    # solve FULL_SCALE*dveb(T) = code*(veb2(T) + delta) by Newton steps
-    # The function is close to linear in T, so five steps from the straight-line guess
-    # reach double precision over the whole code range.
+    # solve FULL_SCALE*dveb(T) = code*(veb2(T) + delta) by Newton steps from 35 C
     kelvin = np.full(codes.shape, TRIM_TEMPERATURE_C + KELVIN)
     for _ in range(8):
         residual = FULL_SCALE * dveb(kelvin) - codes * (veb2(kelvin) + delta)
