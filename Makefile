@@ -68,9 +68,14 @@ plot: gds
 plot_control: flow
 	$(PYTHON) layout/plot_control.py $(FLOW_RESULTS)/6_final.gds doc/ragtempsense_control.png
 
-# one conversion at each end and the middle of the range
+# one conversion at each end, the middle and the trim point, read back by the back end
 sim: all
-	signoff sim signoff/ragtempsense.toml conversion --corner tt --at temp=0,50,100 --at lpmode=0 --out build/sim
+	signoff sim signoff/ragtempsense.toml conversion --corner tt --at temp=0,35,50,100 --at lpmode=0 -j 4 --out build/sim
+	$(PYTHON) -m ragtempsense.readout build/sim
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) -m ragtempsense.plots build/signoff/ragtempsense doc
 
 # control benches in Icarus and Verilator, outside signoff
 .PHONY: logic

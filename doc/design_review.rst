@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading it against the requirements, with each
 finding worked through as a concrete case. This table keeps every finding, the fix that the
-design carries, and the test or run that covers it. "Not covered yet" means that the part which
-would show the case is not built, and the case is listed in ``signoff/pending``.
+design carries, and the test or run that covers it. A run that has not been made is said so,
+and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +44,9 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
      - high
      - LATCH was never lowered after the B0 decision, so the next B9 decision reused the old B0.
      - LATCH is low at cycle 13 and in idle.
-     - ``conversion`` judges the second of two back-to-back conversions. The logic bench that
-       asserts a LATCH rise before each decision is not built yet.
+     - ``conversion`` judges the second of two back-to-back conversions. The logic testbench
+       (rows logic_icarus and logic_verilator) counts a LATCH rise before each of the ten
+       decisions of every conversion.
    * - R5
      - high
      - The preamplifier noise was budgeted at exactly 40 uV at typical, and reaches 45 to 47 uV
@@ -56,8 +57,9 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
      - medium
      - CODE took the trial B0 = 1, and DONE changed on the same edge as CODE.
      - CODE = {B9..B1, DEC}. DONE rises at the falling edge of cycle 13.
-     - ``conversion`` reads CODE while DONE is high (row code_typical). The logic bench with even
-       and odd codes is not built yet.
+     - ``conversion`` reads CODE while DONE is high (row code_typical). The logic testbench
+       converts 64 target codes of both parities and both ends, and the planted fault
+       ``code_takes_trial_b0`` (CODE loaded with the trial B0) must fail logic_icarus.
    * - R7
      - medium
      - V_EB1 recovers from C_in's charge for about 0.6 us after each return to sampling, so run
@@ -70,17 +72,23 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
      - START held high through power-up leaves a control with no reset pin in a random state.
      - The host holds START low during the ramp and for 20 us after VDD reaches 1.62 V.
        Three low cycles clear CODE.
-     - Not covered yet: the logic reset test and a whole-circuit run with the ramp at ss_cold.
+     - The power-up test in Icarus (row logic_reset) counts unknown outputs after three rising
+       edges with START low from unknown flip-flops. The ``startup`` bench holds the core through
+       the ramp. A whole-circuit conversion with the ramp at ss_cold has not been run, and stands
+       in ``signoff/pending``.
    * - R9
      - medium
      - A MODE or clock change in the middle of a conversion runs fast cycles at quarter bias.
      - MODE and the clock change only while START is low. MODE is taken in idle.
-     - Not covered yet: the logic bench that asserts LP never changes inside a conversion.
+     - The logic testbench checks that LP holds from the first sampling cycle to the last
+       decision, and that it follows MODE only in idle and at the return to sampling.
    * - R10
      - medium
      - START falling near cycle 13 could raise DONE with CODE cleared, and 0 looks legal.
      - Abort has priority over DONE. The back end refuses codes outside 300 to 960.
-     - Not covered yet: the logic bench with START falling in each cycle, and the back end's tests.
+     - The logic testbench lets START fall in each of cycles 0 to 13 of a first and of a later
+       conversion and counts any DONE. ``tests/test_backend.py`` feeds the back end codes outside
+       300 to 960, non-integers, NaN, strings and empty input.
    * - R11
      - medium
      - At 4 MHz and 55 degrees the buffer needs 591 ns to settle to 0.02 %, against 500 ns.
@@ -91,7 +99,9 @@ would show the case is not built, and the case is listed in ``signoff/pending``.
      - The error budget used the mean slope, and output offset storage freezes one preamplifier
        noise sample.
      - Offset design target 0.3 mV, local slopes, budget of about 1.2 C.
-     - Not covered yet: the model's inaccuracy row.
+     - The ``model`` bench at every corner (rows inaccuracy and inaccuracy_stretch) carries the
+       comparator offset at TOP and one frozen preamplifier noise sample per conversion.
+       ``tests/test_model.py`` adds a known comparator offset and checks the code's shift.
    * - R13
      - medium
      - Counted by runs, CI came to 180 to 210 CPU-minutes against 150.
@@ -134,7 +144,9 @@ shortest bench that shows it.
        which hides the V_EB2 spread that one fixed curve and one trim leave at 100 C.
      - The row is to be computed through the shipped back end with the same constants at every
        corner, each chip trimmed from noisy, quantised codes at 35 C.
-     - Not covered yet: the model and back end are not built. Listed in ``signoff/pending``.
+     - The ``model`` bench trims every chip through ``ragtempsense.backend`` with its constants
+       fitted once at tt, from sixteen noisy, quantised conversions at 35 C, at every corner
+       (row inaccuracy).
    * - S4
      - medium
      - A START low pulse shorter than a clock period is never seen, so a change to fast mode keeps
@@ -142,8 +154,9 @@ shortest bench that shows it.
      - The host holds START low for at least three rising edges around a MODE or clock change, and
        the control takes MODE again at every return to sampling, so LP follows MODE within one
        conversion even when the rule is broken.
-     - Not covered yet: the logic bench that changes MODE with long and short START pulses.
-       Listed in ``signoff/pending``.
+     - The logic testbench changes MODE and the clock with START low for three rising edges and
+       for one, with START high, and under a START pulse that no rising edge sees, and checks LP
+       at the following DONE.
 
 A third reading covered the drawn core, the model and the logic before they were built. Its five
 cases are below.
@@ -167,21 +180,24 @@ cases are below.
        build entry redraws the GDS. The net ``ptat`` is labelled on metal 3 in the core's top cell.
      - The planted fault ``startup_disconnected`` (both files) in both configurations, caught by
        startup in ``signoff/ragtempsense.toml`` and by core_startup in
-       ``signoff/ragtempsense_core.toml``. The pnp fault for the model is not built yet.
+       ``signoff/ragtempsense_core.toml``. The planted fault ``pnp_one_against_seven`` patches
+       both files and must fail inaccuracy.
    * - D2
      - medium
      - The trim is taken in fast mode while the comparator offset differs between modes, so a chip
        can read about 2 C off in low-power mode with no figure showing it.
      - The model converts its chips again in low-power mode with their fast-mode trim and prints
        ``model.inaccuracy_lowpower_c``.
-     - Not covered yet: the model is not built. Listed in ``signoff/pending``.
+     - The ``model`` bench at every corner prints ``inaccuracy_lowpower_c``, each chip
+       converted in low-power mode with its fast-mode trim and its own low-power offset.
    * - D3
      - medium
      - Mismatch modelled as a kT/q gain misses the pnp term's growth with temperature and the
        mirror's offset, about 0.27 C at 100 C, with the wrong sign for the pnp term.
      - The core's mismatch samples run at 0, 35 and 100 C and each curve is fitted with a constant,
        a PTAT and a T·ln T term.
-     - Not covered yet: the model is not built. Listed in ``signoff/pending``.
+     - The ``model`` bench fits each of 30 mismatch samples of the core at 0, 35 and 100 C.
+       ``tests/test_model.py`` fits a curve with known coefficients.
    * - D4
      - medium
      - A drawn dummy finger with its gate on a mirror's gate line and drain and source on VDD reads
@@ -197,5 +213,5 @@ cases are below.
        and CODE stays unknown for ever.
      - The falling-edge flop takes the synchronised START, and CODE clears on a condition that
        holds from any start state.
-     - Not covered yet: the RTL is unchanged and the reset test (logic_reset) is not built.
-       Listed in ``signoff/pending``.
+     - The power-up test in Icarus (row logic_reset), which found AZ1 and CODE unknown in the
+       RTL before the fix (``doc/notes/control-reset.md``).

@@ -1,0 +1,116 @@
+"""Model against the whole macro"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from ragtempsense import model
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "conversion.sp"
+ANALOG = ROOT / "cells" / "ragtempsense_analog.spice"
+IPTAT = ROOT / "benches" / "iptat.inc"
+CONTROL = ROOT / "build" / "rtl" / "ragtempsense_control.vvp"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIGURES = ("code", "ideal_code", "code_error_lsb", "iptat_ua")
+
+# ngspice settings of every run
+SPICEINIT = ("set num_threads=1\n"
+             "set ng_nomodcheck\n"
+             "set norefvalue\n"
+             "set numdgt=10\n"
+             "set ngbehavior=hsa\n")
+
+
+def conversion_deck(header, cells, kit_cells, control):
+    """The conversion bench in fast mode, with this corner's models and netlists."""
+    lines = DECK.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower().startswith(".include"):
+            continue
+        body.append(line.replace("$ROOT/build/rtl/ragtempsense_control.vvp", control))
+    return "\n".join(["* whole macro conversion for the model agreement",
+                      f".include {header}",
+                      f".include {kit_cells}",
+                      f".include {cells}",
+                      f".include {ANALOG}",
+                      f".include {IPTAT}",
+                      ".param lpmode=0"] + body) + "\n"
+
+
+def parse_figures(text):
+    """Every figure of the conversion deck, once each and finite."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in FIGURES:
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise ValueError(f"unreadable result line: {line!r}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"result is not finite: {line!r}")
+            values[words[0]] = value
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise ValueError(f"no result for {', '.join(missing)}")
+    return values
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    cells = os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    for path in (kit_cells, CONTROL):
+        if not path.is_file():
+            print(f"agreement: missing {path}")
+            return 1
+
+    # convert with the whole macro, its control copied into the run folder
+    print(f"agreement: converting the whole macro at {temperature:g} C")
+    shutil.copy(CONTROL, workdir / "control.vvp")
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck = workdir / "conversion.sp"
+    deck.write_text(conversion_deck(header, cells, kit_cells, "./control.vvp"))
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True,
+                            cwd=workdir, timeout=1800)
+    (workdir / "conversion.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        print("agreement: ngspice failed, see conversion.log")
+        return 1
+    try:
+        macro = parse_figures(result.stdout)
+    except ValueError as error:
+        print(f"agreement: {error}, see conversion.log")
+        return 1
+
+    # nominal chip of the model at the same corner
+    print("agreement: core operating point for the model")
+    sweep = model.core_sweep(header, cells, workdir, [temperature])
+    veb1, veb2 = float(sweep["veb1"][0]), float(sweep["veb2"][0])
+    model_code = model.nominal_code(veb1, veb2)
+
+    # compare
+    window = 0.5 <= macro["iptat_ua"] <= 2.0 and 0.5 <= float(sweep["iptat_ua"][0]) <= 2.0
+    error = macro["code"] - model_code
+    print(f"agreement: macro code {macro['code']:.0f}, model code {model_code}, "
+          f"model V_EB1 {1e3 * veb1:.3f} mV, V_EB2 {1e3 * veb2:.3f} mV")
+    print(f"macro_code = {macro['code']:.0f}")
+    print(f"model_code = {model_code}")
+    print(f"iptat_ua = {macro['iptat_ua']:.4f}")
+    # A core outside its current window or a voided conversion fails the row with 1000 LSB.
+    if not window or abs(macro["code_error_lsb"]) >= 1e3:
+        print("agreement: conversion void or PTAT current outside 0.5 to 2 uA")
+        error = 1e3
+    print(f"model_error_lsb = {error:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -103,23 +103,34 @@ named under Results. The picture
 ## Tools
 
 You need these on PATH: ngspice 45 with XSPICE and the Icarus co-simulation library (ivlng),
-Icarus Verilog, Verilator, Yosys with read_slang, Magic and netgen, Python 3 with the packages in
-`requirements.txt` (KLayout's Python module draws the core), and the sky130A PDK under `PDK_ROOT`. The project also needs the sign-off
-command `signoff`, which judges every row of the specification against the benches. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in `signoff/pending`.
+Icarus Verilog, Verilator 5, Yosys with read_slang, OpenROAD with the OpenROAD-flow-scripts flow
+in `FLOW_HOME`, Magic and netgen, Python 3 with the packages in `requirements.txt` (KLayout's
+Python module draws the core, matplotlib draws the datasheet plots), and the sky130A PDK under
+`PDK_ROOT`. The project also needs the sign-off command `signoff`, which judges every row of the
+specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 These commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the control, then converts once at the typical corner at 0, 50 and 100 C and prints each code beside 6144·ΔV_EB/V_EB2 of the same run |
+| `make all` | Builds the control for co-simulation, takes it through the OpenROAD flow, writes the routed control as kit-cell transistors, and draws the core |
+| `make sim` | Converts once at the typical corner at 0, 35, 50 and 100 C, prints each code beside 6144·ΔV_EB/V_EB2 of the same run, and reads every code back through the back end trimmed at 35 C |
+| `make logic` | Runs the control's testbench in Icarus and Verilator and its power-up test in Icarus |
+| `make flow` | Takes the control through the stock OpenROAD flow on sky130hd into `build/flow` (part of `make all`) |
 | `make gds` | Draws the core into `build/gds/ragtempsense_core.gds` (part of `make all`) |
-| `make plot` | Redraws `doc/ragtempsense_core.png`, the picture of the drawn core, from that GDS |
+| `make plot`, `make plot_control` | Redraw the pictures of the drawn core and of the routed control in `doc/` |
+| `make plots` | Redraws the datasheet's plots from the last `signoff run` in `build/signoff/ragtempsense` |
 | `make test` | Runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | Builds the control, then runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (results in `doc/crossings.md`) |
 
 `make test` is the test command that CI runs (`.ci/run` installs what it needs first).
+
+## Back end
+
+The back end, `ragtempsense.backend`, is what the host runs. You install it with `pip install .`
+from the project's root. `doc/datasheet.md` shows how to trim a chip at 35 C and read
+temperature from its codes.
 
 ## Ports
 
@@ -151,12 +162,13 @@ The bias generator and sensor core keep their currents in both modes, so one tri
 
 | Folder | Contents |
 |---|---|
-| `layout/` | The klayout.db script that draws the core, and the script that pictures it |
 | `cells/` | One SPICE subcircuit per analog block, and the two levels above them (`ragtempsense_analog`, `ragtempsense`) |
-| `rtl/` | The conversion control in SystemVerilog |
-| `synth/` | The Yosys script that maps the control to sky130_fd_sc_hd |
-| `benches/` | ngspice testbenches, one per bench of the sign-off configuration |
-| `ragtempsense/` | Python: gate-level netlist writer, headroom bench, SPICE reader |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list, and in `signoff/crossings/` the configuration of the crossings run, which CI does not run |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
-| `doc/` | Design review table, design notes, the crossings record and the layout picture |
+| `rtl/` | The conversion control in SystemVerilog, and in `rtl/tb/` its testbench and power-up test |
+| `flow/` | The OpenROAD flow script, its settings and the control's timing constraints |
+| `synth/` | The Yosys script that maps the control to sky130_fd_sc_hd without the flow |
+| `layout/` | The klayout.db script that draws the core, and the scripts that picture the core and the routed control |
+| `benches/` | ngspice testbenches, one per deck bench of the sign-off configuration |
+| `ragtempsense/` | Python: the back end and the model, the command benches (model, agreement, headroom, logic, flow report), the gate-level netlist writer, the SPICE reader and the datasheet plots |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list, and in `signoff/crossings/` the configuration of the crossings run, which CI does not run |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | Datasheet, design review table, design notes, the crossings record and the pictures |
