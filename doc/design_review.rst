@@ -108,8 +108,8 @@ and stands in ``signoff/pending``.
      - Power over one settled conversion, whole-circuit runs from an operating point, faults on
        short benches.
      - ``make signoff`` prints the CPU time of each ``signoff run``. In the CI run of commit
-       c6ec6a4 named in the README, the macro configuration took 87.5 CPU-minutes and the core's
-       0.5, against 150.
+       baa18ab named in the README, with the model, agreement, logic, flow and every fault, the
+       macro configuration took 117.8 CPU-minutes and the core's 0.4, against 150.
 
 A second reading of the plan, with no simulation, added four cases. Each was checked with the
 shortest bench that shows it.
@@ -129,8 +129,8 @@ shortest bench that shows it.
        anew at each step, so each step tests another chip and the result reads low.
      - The search steps the VEB2 source with ``alter`` and never resets, so all steps see one
        draw. The stage 1 storage voltage of the first and the last step is compared.
-     - ``comparator_offset`` prints ``same_chip_uv``, at most 0.05 uV in each of the 160 runs of
-       the CI sign-off run named in the README.
+     - ``comparator_offset`` prints ``same_chip_uv``, at most 0.06 uV in each of the 160 runs of
+       the CI run of commit baa18ab named in the README.
    * - S2
      - high
      - Start-up counted as settled once the current entered the 0.5 to 2 uA window, so a bias that
@@ -206,7 +206,7 @@ cases are below.
        whose drain and source are one net.
      - ``tests/test_headroom.py`` (a dummy on a gate line, and dummies tied to a rail, are left
        out); ``headroom`` at ss_cold on the extracted core (row saturation_margin), 94.0 mV least
-       over 40 samples in the CI run of commit c6ec6a4.
+       over 40 samples in the CI runs of commits c6ec6a4 and baa18ab.
    * - D5
      - medium
      - With every flip-flop unknown and START low, AZ1 stays unknown until the third falling edge

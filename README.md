@@ -30,41 +30,46 @@ trim and returns temperature.
 
 ## Results
 
-Every figure below comes from the CI run named under the table. Every bench simulates the drawn
-core from its extracted netlist (Magic, capacitance only), while the buffer, DAC, comparator and
-kit cells are still simulated from their SPICE netlists, which `signoff` reports as "met on the
-schematic". Rows judged by the Python model, the logic benches and the flow are not built yet and
-stand in `signoff/pending`, as do two of the planted faults.
+Every figure below comes from the CI run named under the table. Every transistor bench simulates
+the drawn core from its extracted netlist (Magic, capacitance only), while the buffer, DAC,
+comparator and kit cells are still simulated from their SPICE netlists, which `signoff` reports as
+"met on the schematic". The datasheet, `doc/datasheet.md`, gives the same run's results by corner
+and mode, with plots.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −0.21 LSB | tt, 0 C, low-power | extracted core, other blocks schematic | met |
 | code_corners: the same at every corner, fast mode | ±4 LSB | −0.64 LSB | ff_hot, 0 C | extracted core, other blocks schematic | met |
+| inaccuracy: 3σ after one trim at 35 C, 0 to 100 C, fast mode | 2.5 C | 1.32 C | ff_hot, 100 C | model | met, and the 1.5 C stretch row too |
+| model_agreement: model code against the transistor code | ±3 LSB | 1 LSB | tt, ss_cold and ff_hot, 50 C | model against transistors | met |
 | comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.066 mV | ss_cold, fast | extracted core, other blocks schematic | met |
 | preamp_noise: input-referred, estimated from .noise | 40 uV | 27.6 uV | ff_hot | extracted core, other blocks schematic | met |
 | saturation_margin: least VDS − VDSAT, 40 samples | ≥ 50 mV | 94.0 mV | ss_cold | extracted core, other blocks schematic | met |
 | startup: bias settling after a 10 us ramp | 20 us | 4.6 us | ss_cold | extracted core | met |
 | buffer_phase_margin: with the DAC, the comparator and the core's pnp node | ≥ 55° | 66.5° | tt, low-power | extracted core, other blocks schematic | met |
-| power_fast | 200 uW | 80.5 uW | tt | extracted core, other blocks schematic | met |
-| power_lowpower | 100 uW | 35.4 uW | tt | extracted core, other blocks schematic | met, and the 60 uW stretch row too |
+| power_fast | 200 uW | 81.4 uW | tt | extracted core, routed control, other blocks schematic | met |
+| power_lowpower | 100 uW | 35.5 uW | tt | extracted core, routed control, other blocks schematic | met, and the 60 uW stretch row too |
+| logic_icarus, logic_verilator, logic_reset | 0 | 0, 0, 0 | | RTL | met |
+| flow_setup_slack, flow_hold_slack | ≥ 0 ns | 47.63 ns, 0.186 ns | slow and fast Liberty, 5 % derate | routed control | met |
+| flow_violations: routing DRC and antenna | 0 | 0 | | routed control | met |
 | core_startup: the drawn core alone | 20 us | 4.6 us | ss_cold | extracted core | met |
-| inaccuracy (model), model_agreement | 2.5 C, ±3 LSB | | | | pending: the model is not built |
-| logic_icarus, logic_verilator, logic_reset | 0 | | | | pending: the logic benches are not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | | | | pending: the flow script is not built |
 
-The figures come from `make test` inside `.ci/run` on a clean clone of commit c6ec6a4, with
+The model also prints `model.inaccuracy_lowpower_c`, each chip read in low-power mode with its
+fast-mode trim: 1.23 C at tt, 1.12 C at ss_cold and 1.31 C at ff_hot.
+
+The figures come from `make test` inside `.ci/run` on a clean clone of commit baa18ab, with
 `shared/` beside it and an empty HOME, on 8 cores. `signoff run signoff/ragtempsense.toml` took
-5,252 CPU-seconds (972 s of wall time) and ended SIGNOFF OPEN with every failure on the pending
-list. `signoff run signoff/ragtempsense_core.toml` took 28 CPU-seconds and ended SIGNOFF PASS (DRC,
-LVS, pex, core_startup, and both of its faults caught). The whole of CI therefore takes about
-88 CPU-minutes, against a budget of 150. The start-up fault is caught by startup and by
-core_startup, and the layout fault (three Q2 emitters off VEB2) by lvs. The least and greatest
-figure of every row are in `build/signoff/ragtempsense/spec/table.md` after a run.
+7,069 CPU-seconds (1,752 s of wall time) and ended SIGNOFF PASS. `signoff run
+signoff/ragtempsense_core.toml` took 26 CPU-seconds and ended SIGNOFF PASS (DRC, LVS, pex,
+core_startup, and both of its faults caught). The whole of CI therefore takes about 118
+CPU-minutes, against a budget of 150. The planted faults were all caught: the start-up branch
+disconnected by startup (and by core_startup in the core's configuration), CODE loaded with the
+trial B0 by logic_icarus (1,139 failed checks), the pnp array wired one against seven by
+inaccuracy (3.54 to 3.83 C), and three Q2 emitters off VEB2 in the drawing by lvs. The least and
+greatest figure of every row are in `build/signoff/ragtempsense/spec/table.md` after a run.
 
-With the core still a schematic, the previous CI run (commit bf4fc40) gave 12.4 us for startup,
-95.4 mV for saturation_margin and 63.4° for buffer_phase_margin, the last with a 20 kohm source on
-VCM in place of the comparator. The extracted gate lines start the core at the end of the ramp
-(`doc/notes/core-startup.md`).
+One run named in the design review has not been made: a whole-circuit conversion after the supply
+ramp at ss_cold. It stands in `signoff/pending`.
 
 At the typical corner in fast mode, the same run converts as follows.
 
@@ -72,10 +77,10 @@ At the typical corner in fast mode, the same run converts as follows.
 |---|---|---|---|
 | 0 C | 49.52 mV | 437 | 437.18 |
 | 50 C | 58.64 mV | 603 | 602.93 |
-| 100 C | 67.80 mV | 840 | 840.07 |
+| 100 C | 67.80 mV | 840 | 840.06 |
 
 The kit's pnp model gives ΔV_EB about 1.3 % above (kT/q)·ln 8, with ideal equal currents too, so
-the back end must take its curve from transistor runs and not from the textbook expression.
+the back end takes its curve from transistor runs and not from the textbook expression.
 
 ## Drawn core
 
@@ -94,7 +99,7 @@ from its extracted netlist in every bench. The buffer, DAC and comparator are st
 
 Every dummy has its terminals on its own rail. The ports and the net `ptat` are labelled on metal in
 the top cell. The core measures 150.6 by 220.5 um, 33,188 um² (0.033 mm², against a goal of
-0.05 mm²), from `signoff run signoff/ragtempsense_core.toml` in the CI run of commit c6ec6a4
+0.05 mm²), from `signoff run signoff/ragtempsense_core.toml` in the CI run of commit baa18ab
 named under Results. The picture
 `doc/ragtempsense_core.png` is made from the GDS by `layout/plot_core.py` (`make plot`).
 

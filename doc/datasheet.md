@@ -71,3 +71,80 @@ celsius = backend.temperature(code, delta)
 `temperature` accepts one code or an array of codes. Codes outside 300 to 960, non-integer codes,
 NaN and empty input raise `ValueError`. You install the back end with `pip install .` from the
 project's root.
+
+## Results
+
+Every figure below comes from `signoff run signoff/ragtempsense.toml` inside `.ci/run`, run on a
+clean clone of commit baa18ab with an empty HOME on 2026-12-23, which ended SIGNOFF PASS. The
+transistor figures simulate the drawn core from its extracted netlist, while the buffer, DAC,
+comparator and kit cells are simulated from their SPICE netlists. The inaccuracy comes from the
+Python model, whose parameters are block runs of the same corner. The plots are made from that
+run by `make plots` (`ragtempsense/plots.py`).
+
+| Corner | Process | VDD | Temperature of the corner runs |
+|---|---|---|---|
+| tt | typical | 1.8 V | 27 C, and each temperature of a sweep |
+| ss_cold | slow, high R and C | 1.62 V | 0 C, and each temperature of a sweep |
+| ff_hot | fast, low R and C | 1.98 V | 100 C, and each temperature of a sweep |
+
+### Code against temperature
+
+The whole macro converts twice at each point, with the control in co-simulation, and the second
+conversion is read. Low-power mode was converted at tt only.
+
+| Corner, mode | 0 C | 50 C | 100 C | Largest error against 6144·ΔV_EB/V_EB2 |
+|---|---|---|---|---|
+| tt, fast | 437 | 603 | 840 | −0.18 LSB |
+| tt, low-power | 437 | 603 | 840 | −0.21 LSB |
+| ss_cold, fast | 436 | 602 | 838 | −0.63 LSB |
+| ff_hot, fast | 437 | 604 | 842 | −0.64 LSB |
+
+ΔV_EB is 49.5 mV at 0 C, 58.6 mV at 50 C and 67.8 mV at 100 C at every corner. The model's
+nominal chip gives the same code within 1 LSB at all nine points (row model_agreement).
+
+![Code against temperature](datasheet_code.png)
+
+### Inaccuracy after the trim
+
+The model draws 1000 chips at each corner, with the core's own mismatch fitted over temperature,
+the pnp's process spread, buffer and comparator offset, capacitor mismatch and the noise of each
+conversion. Each chip is trimmed through the back end from sixteen noisy fast-mode conversions at
+35 C, and read at every 5 C from 0 to 100 C. The figure is the largest |mean| + 3σ of the error
+over that range. In low-power mode each chip keeps its fast-mode trim.
+
+| Corner | Fast mode | Low-power mode | Worst point (fast mode) |
+|---|---|---|---|
+| tt | 1.15 C | 1.23 C | 100 C, mean +0.33 C, σ 0.27 C |
+| ss_cold | 1.07 C | 1.12 C | 100 C, mean +0.26 C, σ 0.27 C |
+| ff_hot | 1.32 C | 1.31 C | 100 C, mean +0.42 C, σ 0.30 C |
+
+The limit is ±2.5 C (3σ), and the stretch goal of ±1.5 C is met too. The plot shows the mean and
+the 3σ band against temperature, one colour a corner.
+
+![Error after the trim at 35 C](datasheet_inaccuracy.png)
+
+### Power and timing
+
+Power is the supply's mean over one settled conversion at tt, with the control as routed kit-cell
+transistors.
+
+| Mode | Clock | Conversion time | Power | Energy per conversion |
+|---|---|---|---|---|
+| Fast | 1 MHz | 14 us | 81.4 uW | 1.14 nJ |
+| Low-power | 100 kHz | 140 us | 35.5 uW | 4.97 nJ |
+
+The bias settles 4.6 us after a 10 us supply ramp at ss_cold, so the 20 us that the host waits
+after the ramp leaves a margin. The reference buffer keeps at least 66.5° of phase margin with the
+DAC as its load, and the comparator's offset after auto-zero is at most 0.066 mV (3σ of 40
+samples) with an input noise of at most 27.6 uV.
+
+### Area
+
+| Part | Area | Source |
+|---|---|---|
+| Drawn core (PTAT generator, mirror, pnp array) | 33,188 um² (150.6 by 220.5 um) | `signoff run signoff/ragtempsense_core.toml`, same CI run |
+| Control, routed on sky130_fd_sc_hd | 3,989 um² die, 1,788 um² in 175 cells | `make flow` in the same CI run |
+| Buffer, DAC and comparator | not drawn; 8,480 um² of MIM plates, 2,010 um² of poly resistors, about 840 um² of gates | sums over the SPICE netlists |
+
+The macro has not been drawn as a whole. With the other blocks at three times their device area,
+it comes to about 0.07 mm² (33,188 + 3,989 + 3 × 11,330 um²), an estimate and not a drawn figure.
