@@ -33,7 +33,7 @@ $(FLOW_REPORT): rtl/ragtempsense_control.sv $(wildcard flow/*)
 
 # control as kit-cell transistors, routed, with its clock tree and wire loads
 # The ports follow the RTL, which is the order the macro netlist instantiates.
-CONTROL_PORTS := clk start mode cmp code done sample toprst az1 az2 latch lp bits
+CONTROL_PORTS := clk start mode dem cmp code done phase sample toprst az1 az2 latch lp swap bits
 
 gates: build/synth/ragtempsense_control_gates.spice
 

@@ -25,7 +25,7 @@ Vparam_tend param_tend 0 {tend}
 Vdd vdd 0 {vdd}
 
 * core
-Xcore vdd 0 veb1 veb2 ibuf ibcmp ragtempsense_core
+Xcore vdd 0 veb1 veb2 ibuf ibcmp 0 ragtempsense_core
 
 * buffer amplifier, loop broken at its output
 * Tian's double injection: Vinj in series and Iinj into the amplifier side, both zero at DC, so the

@@ -23,7 +23,7 @@ Vvref vref_source 0 {vref_level}
 Rvref vref_source vref 13k noisy=0
 
 * bias from the sensor core, its IBUF output into a diode like the buffer's
-Xcore vdd 0 core_veb1 core_veb2 core_ibuf ib ragtempsense_core
+Xcore vdd 0 core_veb1 core_veb2 core_ibuf ib 0 ragtempsense_core
 Xbufbias core_ibuf core_ibuf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * amplify phase through kit buffers

@@ -6,7 +6,7 @@ Vramp supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 10
 
 * core
-Xcore vdd 0 veb1 veb2 ibuf ibcmp ragtempsense_core
+Xcore vdd 0 veb1 veb2 ibuf ibcmp 0 ragtempsense_core
 
 * bias loads, diodes like the buffer and comparator inputs
 XLOADBUF ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,9 +1,9 @@
 * ragtempsense analog section
 
-.subckt ragtempsense_analog VDD VSS SAMPLE TOPRST AZ1 AZ2 LATCH LP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 DEC
+.subckt ragtempsense_analog VDD VSS SAMPLE TOPRST AZ1 AZ2 LATCH LP SWAP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 DEC
 
 * sensor core and bias
-Xcore VDD VSS veb1 veb2 ibuf ibcmp ragtempsense_core
+Xcore VDD VSS veb1 veb2 ibuf ibcmp swap_drv ragtempsense_core
 
 * reference buffer, V_EB2 onto the DAC bottom plates
 Xbuffer VDD VSS veb2 vref ibuf lp_drv ragtempsense_buffer
@@ -22,6 +22,7 @@ Xdrv_az1 AZ1 VSS VSS VDD VDD az1_drv sky130_fd_sc_hd__buf_2
 Xdrv_az2 AZ2 VSS VSS VDD VDD az2_drv sky130_fd_sc_hd__buf_2
 Xdrv_latch LATCH VSS VSS VDD VDD latch_drv sky130_fd_sc_hd__buf_2
 Xdrv_lp LP VSS VSS VDD VDD lp_drv sky130_fd_sc_hd__buf_2
+Xdrv_swap SWAP VSS VSS VDD VDD swap_drv sky130_fd_sc_hd__buf_2
 Xdrv_b9 B9 VSS VSS VDD VDD b9_drv sky130_fd_sc_hd__buf_2
 Xdrv_b8 B8 VSS VSS VDD VDD b8_drv sky130_fd_sc_hd__buf_2
 Xdrv_b7 B7 VSS VSS VDD VDD b7_drv sky130_fd_sc_hd__buf_2

@@ -1,6 +1,6 @@
 * ragtempsense PTAT core
 
-.subckt ragtempsense_core VDD VSS VEB1 VEB2 IBUF IBCMP
+.subckt ragtempsense_core VDD VSS VEB1 VEB2 IBUF IBCMP SWAP
 
 * Sizes and junction areas follow layout/ragtempsense_core.py. Its dummy fingers have every
 * terminal on their own rail, so LVS drops them and they are not listed here, while the
@@ -18,10 +18,19 @@ XP7 vbn pgate VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 
 * 19 equal fingers in a 5 by 4 common-centroid array, inside a ring of dummy fingers.
 * The sensor pair has its own gate line and reference to keep its 33 pF out of the PTAT loop.
 XP8 pmidref sgate VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=20 nf=3 ad=17.4 as=17.4 pd=121.74 ps=121.74 $ reference, three fingers at 0.75 uA
-XP3A pmidq1 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ area for 0.25 % pair mismatch
-XP3B pmidq1 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ second half of the VEB1 source
-XP4A pmidq2 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ same unit for VEB2
-XP4B pmidq2 sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ second half of the VEB2 source
+XP3A srca sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ source A, area for 0.25 % pair mismatch
+XP3B srca sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ second half of source A
+XP4A srcb sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ source B, same unit
+XP4B srcb sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ second half of source B
+
+* mirror swap, SWAP = 0 sends A to Q1 and B to Q2
+* The switches sit above the cascodes, which shield the pnp nodes from their on-resistance.
+XSWA1 pmidq1 SWAP srca VDD sky130_fd_pr__pfet_01v8 W=10 L=0.2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ W/L of 50, about 1 mV at 2 uA
+XSWB2 pmidq2 SWAP srcb VDD sky130_fd_pr__pfet_01v8 W=10 L=0.2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as XSWA1
+XSWA2 pmidq2 swapb srca VDD sky130_fd_pr__pfet_01v8 W=10 L=0.2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as XSWA1
+XSWB1 pmidq1 swapb srcb VDD sky130_fd_pr__pfet_01v8 W=10 L=0.2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as XSWA1
+XINVP swapb SWAP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local complement of SWAP
+XINVN swapb SWAP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PMOS cascodes
 XPC1 ngate vbp pmid1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves room below

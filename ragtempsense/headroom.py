@@ -10,8 +10,8 @@ from ragtempsense import netlist
 
 ANALOG = "cells/ragtempsense_analog.spice"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PORTS = ("vdd 0 sample toprst az1 az2 latch lp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 dec")
-LOGIC = ("sample", "toprst", "az1", "az2", "latch", "lp",
+PORTS = ("vdd 0 sample toprst az1 az2 latch lp swap b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 dec")
+LOGIC = ("sample", "toprst", "az1", "az2", "latch", "lp", "swap",
          "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0")
 
 # logic levels of the static state: sampling with auto-zero, fast mode
