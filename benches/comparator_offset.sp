@@ -79,51 +79,45 @@ set t_step = "$&t_step"
 set supply = "$&supply"
 set veb1_level = "$&veb1_level"
 
-* check the bracket ends
+* bisect the VEB2 offset within 1 mV, 6 steps down to 16 uV
 * Every step reruns the sequence up to the B9 decision, with every bit 0, and moves only the
 * VEB2 source by alter. No step resets the circuit, so all steps see one mismatch draw, and
 * same_chip_uv compares the stage 1 storage voltage of the first and the last step.
-* No measure is expected to fail.
-set span = 5m
-let level = $veb1_level + $span
-alter vveb2 dc = $&level
-tran $t_step $t_stop
-let stored = v(xcmp.out1p) - v(xcmp.out1n)
-meas tran stored_first find stored at=$t_store
-meas tran dec_high find v(dec) at=$t_decide
-meas tran top_high find v(top) at=$t_top
-set stored_first = "$&stored_first"
-set dec_high = "$&dec_high"
-set top_high = "$&top_high"
-let level = $veb1_level - $span
-alter vveb2 dc = $&level
-tran $t_step $t_stop
-meas tran dec_low find v(dec) at=$t_decide
-meas tran top_low find v(top) at=$t_top
-let gain_top = ($top_high - top_low)/(2*$span)
-let bracket = ($dec_high lt $supply/2) and (dec_low gt $supply/2)
-set gain_top = "$&gain_top"
-set bracket = "$&bracket"
-echo "bracket ends: DEC $&dec_low at low, $dec_high at high, TOP gain $gain_top"
-
-* bisect the VEB2 offset, 10 steps down to 10 uV
+* An end of the span that no step reached is checked by one more step at that end.
+set span = 1m
 let low = -$span
 let high = $span
 set low = "$&low"
 set high = "$&high"
+set low_seen = 0
+set high_seen = 0
 let step = 0
 set step = "$&step"
-while ($step lt 10) and $bracket
+while $step lt 6
   let middle = ($low + $high)/2
   let level = $veb1_level + middle
   set middle = "$&middle"
   alter vveb2 dc = $&level
   tran $t_step $t_stop
   meas tran dec_middle find v(dec) at=$t_decide
+  meas tran top_middle find v(top) at=$t_top
+  if $step eq 0
+    let stored = v(xcmp.out1p) - v(xcmp.out1n)
+    meas tran stored_first find stored at=$t_store
+    set stored_first = "$&stored_first"
+    set top_first = "$&top_middle"
+    set middle_first = "$middle"
+  end
+  if $step eq 1
+    set top_second = "$&top_middle"
+    set middle_second = "$middle"
+  end
   if dec_middle gt $supply/2
     set low = "$middle"
+    set low_seen = 1
   else
     set high = "$middle"
+    set high_seen = 1
   end
   let step = $step + 1
   set step = "$&step"
@@ -131,6 +125,29 @@ while ($step lt 10) and $bracket
 end
 let stored = v(xcmp.out1p) - v(xcmp.out1n)
 meas tran stored_last find stored at=$t_store
+set bracket = 1
+if $low_seen eq 0
+  let level = $veb1_level - $span
+  alter vveb2 dc = $&level
+  tran $t_step $t_stop
+  meas tran dec_end find v(dec) at=$t_decide
+  echo "low end: DEC $&dec_end"
+  if dec_end lt $supply/2
+    set bracket = 0
+  end
+end
+if $high_seen eq 0
+  let level = $veb1_level + $span
+  alter vveb2 dc = $&level
+  tran $t_step $t_stop
+  meas tran dec_end find v(dec) at=$t_decide
+  echo "high end: DEC $&dec_end"
+  if dec_end gt $supply/2
+    set bracket = 0
+  end
+end
+let gain_top = ($top_second - $top_first)/($middle_second - $middle_first)
+set gain_top = "$&gain_top"
 
 * report at TOP
 let offset_mv = 1000*$gain_top*($low + $high)/2
