@@ -53,25 +53,26 @@ let code_v = 512*c9 + 256*c8 + 128*c7 + 64*c6 + 32*c5 + 16*c4 + 8*c3 + 4*c2 + 2*
 let iptat = 1e6 * v(xana.xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
 
 * read each judged conversion at its DONE, 32 T and 46 T
-meas tran code_second find code_v at=32.2u
-meas tran phase_second find phase at=32.2u
-meas tran done_second find done at=32.2u
-meas tran code_third find code_v at=46.2u
-meas tran phase_third find phase at=46.2u
-meas tran done_third find done at=46.2u
+* The measures take short names, because ngspice prints each measure under its own name.
+meas tran code2 find code_v at=32.2u
+meas tran phase2 find phase at=32.2u
+meas tran done2 find done at=32.2u
+meas tran code3 find code_v at=46.2u
+meas tran phase3 find phase at=46.2u
+meas tran done3 find done at=46.2u
 
 * check that the core's switches followed SWAP, mid-way through each conversion
-meas tran swap_second find v(xana.swap_drv) at=25u
-meas tran swap_third find v(xana.swap_drv) at=39u
-meas tran iptat_ua find iptat at=46.2u
-echo "code_second = $&code_second"
-echo "phase_second = $&phase_second"
-echo "done_second = $&done_second"
-echo "swap_second_v = $&swap_second"
-echo "code_third = $&code_third"
-echo "phase_third = $&phase_third"
-echo "done_third = $&done_third"
-echo "swap_third_v = $&swap_third"
-echo "iptat_ua = $&iptat_ua"
+meas tran swap2 find v(xana.swap_drv) at=25u
+meas tran swap3 find v(xana.swap_drv) at=39u
+meas tran iptat_end find iptat at=46.2u
+echo "code_second = $&code2"
+echo "phase_second = $&phase2"
+echo "done_second = $&done2"
+echo "swap_second_v = $&swap2"
+echo "code_third = $&code3"
+echo "phase_third = $&phase3"
+echo "done_third = $&done3"
+echo "swap_third_v = $&swap3"
+echo "iptat_ua = $&iptat_end"
 .endc
 .end

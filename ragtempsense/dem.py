@@ -15,13 +15,13 @@ IPTAT = ROOT / "benches" / "iptat.inc"
 CONTROL = ROOT / "build" / "rtl" / "ragtempsense_control.vvp"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# Seed 30 gives the largest mirror swap of seeds 1 to 64 at tt, 2.7 sigma. The kit's mismatch
-# is tripled on top, so the two phases differ by about 9 LSB and the codes' truncation moves
-# the ratio by at most about 12 %.
-SEED = 30
+# The macro runs on the candidate seed whose core shows the largest swap, about 2 sigma of the
+# mirror for 32 candidates, with the kit's mismatch tripled on top. The phases then differ by
+# about 6 LSB or more, and the codes' truncation moves the ratio by less than 20 %.
+CANDIDATE_SEEDS = tuple(range(1, 33))
 MISMATCH_FACTOR = 3
 FULL_SCALE = 6144
-LEAST_PREDICTED_LSB = 3.0
+LEAST_PREDICTED_LSB = 4.0
 FAILED = 1e3
 
 CORE_FIGURES = ("veb1_0", "veb2_0", "vref_0", "veb1_1", "veb2_1", "vref_1", "iptat_ua")
@@ -35,9 +35,9 @@ SPICEINIT = ("set num_threads=1\n"
              "set ngbehavior=hsa\n")
 
 
-def mismatch_header(text):
-    """The corner's header with the kit's mismatch on, at the fixed seed and factor."""
-    replacements = ((r"^\.option\s+seed=\S+", f".option seed={SEED}"),
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch on, at one seed and the fixed factor."""
+    replacements = ((r"^\.option\s+seed=\S+", f".option seed={seed}"),
                     (r"^\.param\s+MC_MM_SWITCH=\S+", ".param MC_MM_SWITCH=1"),
                     (r"^\.param\s+mismatch_factor=\S+", f".param mismatch_factor={MISMATCH_FACTOR}"))
     for pattern, line in replacements:
@@ -125,6 +125,12 @@ def predicted_codes(core):
                  / core[f"vref_{state}"] for state in (0, 1))
 
 
+def swap_difference(core):
+    """Predicted code at SWAP 1 less the code at SWAP 0."""
+    zero, one = predicted_codes(core)
+    return one - zero
+
+
 def phase_codes(macro):
     """The codes of the two judged conversions by their PHASE, or a reason why not."""
     if macro["done_second"] < 0.5 or macro["done_third"] < 0.5:
@@ -139,7 +145,7 @@ def phase_codes(macro):
 def swap_ratio(core, macro):
     """Measured code difference over predicted, with the reason when the figure is void."""
     predicted = predicted_codes(core)
-    difference = predicted[1] - predicted[0]
+    difference = swap_difference(core)
     codes, reason = phase_codes(macro)
     for name, current in (("core", core["iptat_ua"]), ("macro", macro["iptat_ua"])):
         if not 0.5 <= current <= 2.0:
@@ -175,20 +181,27 @@ def main():
         if not path.is_file():
             print(f"dem: missing {path}")
             return 1
-    print(f"dem: seed {SEED}, mismatch factor {MISMATCH_FACTOR}")
     (workdir / ".spiceinit").write_text(SPICEINIT)
     try:
-        seeded = workdir / "header_mismatch.spice"
-        seeded.write_text(mismatch_header(header.read_text()))
+        # predict from the core and buffer alone, at every candidate seed
+        print(f"dem: core and buffer at SWAP 0 and 1, seeds {CANDIDATE_SEEDS[0]} to "
+              f"{CANDIDATE_SEEDS[-1]}, mismatch factor {MISMATCH_FACTOR}")
+        cores = {}
+        for seed in CANDIDATE_SEEDS:
+            header_path = workdir / f"header_seed{seed}.spice"
+            header_path.write_text(mismatch_header(header.read_text(), seed))
+            deck = core_deck(header_path, cells, vdd)
+            cores[seed] = read_figures(run(workdir, f"core_seed{seed}", deck), CORE_FIGURES)
+        seed = max(CANDIDATE_SEEDS, key=lambda s: abs(swap_difference(cores[s])))
+        core = cores[seed]
+        print(f"dem: seed {seed} has the largest swap, "
+              f"{swap_difference(core):.2f} LSB between the phases")
 
-        # predict from the core and buffer alone
-        print("dem: core and buffer at SWAP 0 and 1")
-        core = read_figures(run(workdir, "core", core_deck(seeded, cells, vdd)), CORE_FIGURES)
-
-        # convert with the whole macro in DEM mode
+        # convert with the whole macro in DEM mode at that seed
         print("dem: three conversions of the whole macro in DEM mode")
         shutil.copy(CONTROL, workdir / "control.vvp")
-        deck = macro_deck(seeded, cells, kit_cells, "./control.vvp")
+        deck = macro_deck(workdir / f"header_seed{seed}.spice", cells, kit_cells,
+                          "./control.vvp")
         macro = read_figures(run(workdir, "macro", deck), MACRO_FIGURES)
     except (ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"dem: {error}")
@@ -201,6 +214,7 @@ def main():
         print(f"dem: macro codes {codes[0]:.0f} at PHASE 0 and {codes[1]:.0f} at PHASE 1")
     if reason:
         print(f"dem: figure void, {reason}")
+    print(f"seed = {seed}")
     print(f"half_swap_uv = {1e6 * half_swap:.2f}")
     print(f"predicted_difference_lsb = {predicted[1] - predicted[0]:.3f}")
     if codes:

@@ -24,8 +24,8 @@ def macro_run(code_second, phase_second, code_third, phase_third, done=1.0, ipta
 
 
 def test_header_gets_seed_switch_and_factor():
-    text = dem.mismatch_header(HEADER)
-    assert f".option seed={dem.SEED}" in text
+    text = dem.mismatch_header(HEADER, 17)
+    assert ".option seed=17" in text
     assert ".param MC_MM_SWITCH=1" in text
     assert f".param mismatch_factor={dem.MISMATCH_FACTOR}" in text
     assert ".option seed=1\n" not in text
@@ -33,7 +33,7 @@ def test_header_gets_seed_switch_and_factor():
 
 def test_header_without_seed_line_fails():
     with pytest.raises(ValueError):
-        dem.mismatch_header(HEADER.replace(".option seed=1\n", ""))
+        dem.mismatch_header(HEADER.replace(".option seed=1\n", ""), 17)
 
 
 def test_predicted_codes_against_vref():
@@ -73,6 +73,11 @@ def test_two_codes_of_one_phase_void_the_figure():
     assert ratio == dem.FAILED
     assert codes is None
     assert "not one of each" in reason
+
+
+def test_swap_difference_sign():
+    assert dem.swap_difference(core_run(0.0540, 0.0550)) > 0
+    assert dem.swap_difference(core_run(0.0550, 0.0540)) < 0
 
 
 def test_small_prediction_voids_the_figure():
