@@ -7,8 +7,7 @@ ragtempsense first conversion after the supply ramp, whole macro with the contro
 .param tclk = 1e-6
 
 * supply ramp with on-die decoupling
-* The operating point takes the DC value, so op below gives the settled bias.
-Vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
+Vsupply vsupply 0 pwl(0 0 10u {vdd})
 Rsupply vsupply vdd 0.5
 Cdecouple vdd 0 1n
 
@@ -44,23 +43,17 @@ aread [c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d phase_d] [c9 c8 
 .model bridge_read dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
 .control
-* settled pnp nodes at full supply
-save v(xana.veb1) v(xana.veb2)
-op
-let veb1_op = v(xana.veb1)
-let veb2_op = v(xana.veb2)
-set veb1_op = "$&veb1_op"
-set veb2_op = "$&veb2_op"
-
-* ramp, wait 20 us with START low, convert
+* The co-simulated control loads once a run, so the settled bias comes from the third
+* conversion of the same transient rather than from an operating point.
+save v(xana.veb1) v(xana.veb2) v(xana.toprst_drv) v(xana.latch_drv) v(vdd)
++ c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done v(xana.xcore.ptat) v(iptat_replica) i(viptat_replica)
 echo "ramping the supply"
-save v(xana.veb1) v(xana.veb2) v(xana.toprst_drv) v(xana.latch_drv)
-+ c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done v(xana.xcore.ptat) v(iptat_replica) i(viptat_replica) v(vdd)
-tran 5n 48.4u
+tran 5n 74.4u
 let half = v(vdd)[length(v(vdd))-1]/2
-
-* first conversion: TOPRST falls at 34.5 T, last LATCH rise at 45 T, DONE at 46 T
 let code_v = 512*c9 + 256*c8 + 128*c7 + 64*c6 + 32*c5 + 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0
+let iptat = 1e6 * v(xana.xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
+
+* first conversion: TOPRST falls at 34.5 us, last LATCH rise at 45 us, DONE at 46 us
 meas tran code find code_v at=46.2u
 meas tran done_seen find done at=46.2u
 meas tran t_rst when v(xana.toprst_drv)=$&half fall=1 from=34u to=35u
@@ -68,25 +61,34 @@ meas tran t_latch when v(xana.latch_drv)=$&half rise=1 from=44.8u to=45.2u
 let t_veb1 = t_rst - 20e-9
 meas tran veb1_v find v(xana.veb1) at=$&t_veb1
 meas tran veb2_v find v(xana.veb2) at=t_latch
-let iptat = 1e6 * v(xana.xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
-meas tran iptat_ua find iptat at=46.2u
+
+* third conversion, 28 us later, as the settled reference
+meas tran t_rst_settled when v(xana.toprst_drv)=$&half fall=1 from=62u to=63u
+meas tran t_latch_settled when v(xana.latch_drv)=$&half rise=1 from=72.8u to=73.2u
+let t_veb1_settled = t_rst_settled - 20e-9
+meas tran veb1_settled find v(xana.veb1) at=$&t_veb1_settled
+meas tran veb2_settled find v(xana.veb2) at=t_latch_settled
+meas tran done_settled find done at=74.2u
+meas tran iptat_ua find iptat at=74.2u
 
 * code against the same run and against the settled bias
 let ideal = 6144*(veb1_v - veb2_v)/veb2_v
-let ideal_settled = 6144*($veb1_op - $veb2_op)/$veb2_op
+let ideal_settled = 6144*(veb1_settled - veb2_settled)/veb2_settled
 let error = code - ideal
 let settled_error = code - ideal_settled
-if (iptat_ua < 0.5) | (iptat_ua > 2) | (done_seen < 0.5)
+if (iptat_ua < 0.5) | (iptat_ua > 2) | (done_seen < 0.5) | (done_settled < 0.5)
   let error = 1e3
   let settled_error = 1e3
 end
-let veb2_shift = 1e3*(veb2_v - $veb2_op)
+let veb2_shift = 1e3*(veb2_v - veb2_settled)
+let dveb_shift = 1e6*((veb1_v - veb2_v) - (veb1_settled - veb2_settled))
 echo "code = $&code"
 echo "ideal_code = $&ideal"
 echo "settled_code = $&ideal_settled"
 echo "code_error_lsb = $&error"
 echo "settled_error_lsb = $&settled_error"
 echo "veb2_shift_mv = $&veb2_shift"
+echo "dveb_shift_uv = $&dveb_shift"
 echo "iptat_ua = $&iptat_ua"
 .endc
 .end
