@@ -15,11 +15,15 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: rtl flow gates gds
 
 # control for co-simulation
+# Simulation takes the clock gate's model from rtl/sim, while synthesis and the flow read the
+# kit cell from its Liberty view.
+CONTROL_SIM_SOURCES := rtl/ragtempsense_control.sv rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv
+
 rtl: build/rtl/ragtempsense_control.vvp
 
-build/rtl/ragtempsense_control.vvp: rtl/ragtempsense_control.sv
+build/rtl/ragtempsense_control.vvp: $(CONTROL_SIM_SOURCES)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s ragtempsense_control -o $@ $^
 
 # control through the OpenROAD flow
 # The flow script starts from an empty build/flow, so any change of the RTL or of flow/ reruns it.
@@ -77,9 +81,10 @@ sim: all
 plots:
 	$(PYTHON) -m ragtempsense.plots build/signoff/ragtempsense doc
 
-# control benches in Icarus and Verilator, outside signoff
+# control benches in Icarus and Verilator, and on the routed netlist, outside signoff
+# The gate-level run reads the routed netlist, so the flow comes first.
 .PHONY: logic
-logic:
+logic: flow
 	$(PYTHON) -m ragtempsense.logic
 
 pytest:

@@ -26,17 +26,19 @@ set_load 0.010 [get_ports {code[*] done}]
 set_input_delay -clock clk -clock_fall -max 400.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 
-# asynchronous START and MODE
-# START passes two synchronising flip-flops, and the host changes MODE only while START is low,
-# so neither has a hold check. The bound keeps each within a tenth of a cycle of its first flip-flop.
-set_input_delay -clock clk 0.0 [get_ports {start mode}]
-set_max_delay [expr {$period / 10}] -ignore_clock_latency -from [get_ports {start mode}]
-set_false_path -hold -from [get_ports {start mode}]
+# asynchronous START, MODE and DEM
+# START passes two synchronising flip-flops. The host changes MODE and DEM only while START is
+# low, but the control takes both in idle and again at the edge into cycle 13, so a change under
+# a START pulse too short for the synchroniser reaches a flip-flop at any time. None of the three
+# has a hold check, and the bound keeps each within a tenth of a cycle of its first flip-flop.
+set_input_delay -clock clk 0.0 [get_ports {start mode dem}]
+set_max_delay [expr {$period / 10}] -ignore_clock_latency -from [get_ports {start mode dem}]
+set_false_path -hold -from [get_ports {start mode dem}]
 
 # outputs to the analog section
 # Every output is counted against the next falling edge, where the comparator fires. Lines moved
 # at the rising edge must settle within 50 ns to leave the DAC and buffer the rest of the high
-# phase. LATCH and DONE are their windows gated with the low clock phase, so the same check
-# makes each window settle before that phase opens.
+# phase. LATCH and DONE leave the kit's clock gates, whose own clock-gating check times each
+# window against the gate's latch, so here only the gated clock is timed to the pin.
 set_output_delay -clock clk -clock_fall -max [expr {$period / 2 - $settle}] [all_outputs]
 set_output_delay -clock clk -clock_fall -min 0.0 [all_outputs]

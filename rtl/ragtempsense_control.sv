@@ -6,15 +6,18 @@ module ragtempsense_control (
     input  logic       clk,
     input  logic       start,
     input  logic       mode,
+    input  logic       dem,
     input  logic       cmp,
     output logic [9:0] code,
     output logic       done,
+    output logic       phase,
     output logic       sample,
     output logic       toprst,
     output logic       az1,
     output logic       az2,
     output logic       latch,
     output logic       lp,
+    output logic       swap,
     output logic [9:0] bits
 );
 
@@ -30,6 +33,7 @@ module ragtempsense_control (
   logic       latch_window;
   logic       done_window;
   logic       sampling;
+  logic       clock_low;
 
   // synchronise start
   always_ff @(posedge clk) begin
@@ -66,6 +70,19 @@ module ragtempsense_control (
     end
   end
 
+  // swap the mirror sources at each return to sampling in DEM mode
+  // SWAP is held at 0 in idle, so DEM needs taking only at cycle 13, where PHASE keeps the
+  // value that the finished conversion ran with.
+  always_ff @(posedge clk) begin
+    if (!start_sync) begin
+      swap  <= 1'b0;
+      phase <= 1'b0;
+    end else if (next_cycle == LAST_CYCLE) begin
+      swap  <= dem && !swap;
+      phase <= swap;
+    end
+  end
+
   // take the mode in idle and at each return to sampling
   // The second take lets LP follow MODE within one conversion when a START low pulse is too
   // short for the synchroniser, so a fast clock never keeps running at quarter bias.
@@ -97,8 +114,21 @@ module ragtempsense_control (
   end
 
   // gate the windows with the low clock phase
-  // Both windows change only while clk is high, so the AND cannot glitch.
-  assign latch = latch_window & ~clk;
-  assign done  = done_window & ~clk;
+  // The kit's clock gate is instantiated rather than an AND with the clock, because the timer
+  // makes a clock-gating check only on a cell that its library marks as one. Simulation reads
+  // the cell's model in rtl/sim, and synthesis the cell itself.
+  assign clock_low = ~clk;
+
+  sky130_fd_sc_hd__dlclkp_1 latch_gate (
+      .GATE(latch_window),
+      .CLK (clock_low),
+      .GCLK(latch)
+  );
+
+  sky130_fd_sc_hd__dlclkp_1 done_gate (
+      .GATE(done_window),
+      .CLK (clock_low),
+      .GCLK(done)
+  );
 
 endmodule

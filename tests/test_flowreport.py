@@ -15,6 +15,7 @@ STAGE = flowreport.STAGE_PATH
 FINAL = Path("reports") / STAGE / "ragtempsense_control_final.rpt"
 DRC = Path("reports") / STAGE / "5_route_drc.rpt"
 METRICS = Path("logs") / STAGE / "5_2_route.json"
+GATING = Path("reports") / STAGE / "ragtempsense_control_gating.rpt"
 
 
 @pytest.fixture
@@ -32,8 +33,12 @@ def edit(path, old, new):
 
 def test_known_case(capsys):
     figures = flowreport.summarise(CASES)
-    assert figures == {"setup_slack_ns": 12.5, "hold_slack_ns": 0.15, "violations": 3}
-    assert "flow: 185 cells, 1968.1 um2 of cells on a 4359.3 um2 die" in capsys.readouterr().out
+    assert figures == {"setup_slack_ns": 12.5, "hold_slack_ns": 0.15,
+                       "gating_setup_slack_ns": 499.079, "gating_hold_slack_ns": 500.0728,
+                       "violations": 3}
+    out = capsys.readouterr().out
+    assert "flow: 185 cells, 1968.1 um2 of cells on a 4359.3 um2 die" in out
+    assert "flow: 8 clock-gating paths timed on 2 clock gates" in out
 
 
 def test_worst_corner_in_both_orders(work):
@@ -113,6 +118,48 @@ def test_stale_report_fails(work, tmp_path):
     os.utime(rtl, (built + 10, built + 10))
     with pytest.raises(FlowReportError, match="older than rtl/ragtempsense_control.sv"):
         flowreport.summarise(work, tmp_path)
+
+
+def test_missing_gating_slack_fails(work):
+    edit(work / FINAL, "gating_hold_slack_ns fast 500.0728\n", "")
+    with pytest.raises(FlowReportError, match="no gating_hold_slack_ns for fast"):
+        flowreport.summarise(work)
+
+
+def test_block_without_clock_gates_fails(work):
+    edit(work / FINAL, "gating_cells 2", "gating_cells 0")
+    with pytest.raises(FlowReportError, match="0 clock gates"):
+        flowreport.summarise(work)
+
+
+def test_missing_gating_report_fails(work):
+    (work / GATING).unlink()
+    with pytest.raises(FlowReportError, match="no clock-gating report"):
+        flowreport.summarise(work)
+
+
+def test_gate_timed_as_plain_logic_fails(work):
+    # An AND gate on the clock gives an ordinary output check, not a clock-gating end-point.
+    text = (work / GATING).read_text()
+    start = text.index("Endpoint: done_gate (rising clock gating-check")
+    line_end = text.index("\n", start)
+    (work / GATING).write_text(text[:start] + "Endpoint: done (output port clocked by clk)"
+                               + text[line_end:])
+    with pytest.raises(FlowReportError, match="no clock-gating check for done_gate"):
+        flowreport.summarise(work)
+
+
+def test_gating_report_without_fast_corner_fails(work):
+    text = (work / GATING).read_text()
+    (work / GATING).write_text(text[:text.index("Corner: fast")])
+    with pytest.raises(FlowReportError, match="no clock-gating check for"):
+        flowreport.summarise(work)
+
+
+def test_gating_path_without_slack_fails(work):
+    edit(work / GATING, "499.08   slack (MET)", "499.08")
+    with pytest.raises(FlowReportError, match="slack lines"):
+        flowreport.summarise(work)
 
 
 def test_command_fails_without_figures(tmp_path, capsys):

@@ -23,6 +23,30 @@ def test_constant_bit_becomes_a_rail():
     assert "X2 VDD VSS VSS VDD VDD q_1 sky130_fd_sc_hd__inv_1" in text.splitlines()
 
 
+def clock_gate_case(tmp_path, connections):
+    data = json.loads((CASES / "flop.json").read_text())
+    data["modules"]["flop"]["cells"]["g"] = {"type": "sky130_fd_sc_hd__dlclkp_1",
+                                            "connections": connections}
+    path = tmp_path / "gate.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_clock_gate_follows_the_kit_order(tmp_path):
+    path = clock_gate_case(tmp_path, {"GATE": [6], "CLK": [2], "GCLK": [5]})
+    data = json.loads(path.read_text())
+    data["modules"]["flop"]["cells"]["c"]["connections"]["Y"] = [7]
+    path.write_text(json.dumps(data))
+    text = gatenet.convert(path, CASES / "cells.spice", "flop")
+    assert "X3 clk inner VSS VSS VDD VDD q_1 sky130_fd_sc_hd__dlclkp_1" in text.splitlines()
+
+
+def test_clock_gate_without_enable_fails(tmp_path):
+    path = clock_gate_case(tmp_path, {"CLK": [2], "GCLK": [7]})
+    with pytest.raises(ValueError, match="pin GATE of g"):
+        gatenet.convert(path, CASES / "cells.spice", "flop")
+
+
 def test_unknown_cell_fails(tmp_path):
     data = json.loads((CASES / "flop.json").read_text())
     data["modules"]["flop"]["cells"]["a"]["type"] = "sky130_fd_sc_hd__nand9_1"

@@ -1,15 +1,19 @@
 """Tests of the result parsing of the control benches."""
 
+import os
+
 import pytest
 
 from ragtempsense import logic
 
 BENCH_OUTPUT = """tb: holding START low for four cycles
 tb: FAIL at 21000 ns: CODE is 1 at DONE, target 0
+tb: DEM FAIL at 3259750 ns: SWAP is 0, expected 1 (cycle 13, DEM 1)
+tb: end of DEM cases, 13213 checks, 3 failures
 tb: end of bench, 36359 checks, 7 failures
 """
 
-RESET_OUTPUT = """reset: 9 of 9 outputs unknown at power-up
+RESET_OUTPUT = """reset: 11 of 11 outputs unknown at power-up
 reset: code is still unknown
 reset: az1 is still unknown
 reset: end of test, 2 outputs still unknown
@@ -21,6 +25,48 @@ COMPILE = ("c++ -Os -I. -MMD -DVERILATOR=1 -faligned-new -fcoroutines "
 
 def test_bench_failures_are_read():
     assert logic.bench_failures(BENCH_OUTPUT) == 7
+
+
+def test_dem_failures_are_read_apart():
+    assert logic.dem_failures(BENCH_OUTPUT) == 3
+
+
+def test_bench_without_dem_end_fails():
+    output = BENCH_OUTPUT.replace("tb: end of DEM cases, 13213 checks, 3 failures\n", "")
+    assert logic.bench_failures(output) == 7
+    with pytest.raises(logic.BenchError, match="end-of-DEM cases"):
+        logic.dem_failures(output)
+
+
+def test_dem_cases_without_checks_fail():
+    with pytest.raises(logic.BenchError, match="no checks"):
+        logic.dem_failures("tb: end of DEM cases, 0 checks, 0 failures\n")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="no routed netlist"):
+        logic.routed_netlist(tmp_path)
+
+
+def test_stale_netlist_fails(tmp_path):
+    netlist = tmp_path / logic.NETLIST
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("module ragtempsense_control; endmodule\n")
+    rtl = tmp_path / logic.RTL
+    rtl.parent.mkdir(parents=True)
+    rtl.write_text("module ragtempsense_control; endmodule\n")
+    built = netlist.stat().st_mtime
+    os.utime(rtl, (built - 10, built - 10))
+    assert logic.routed_netlist(tmp_path) == netlist
+    os.utime(rtl, (built + 10, built + 10))
+    with pytest.raises(logic.BenchError, match="older than rtl/ragtempsense_control.sv"):
+        logic.routed_netlist(tmp_path)
+
+
+def test_missing_cell_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(logic.BenchError, match="no cell models"):
+        logic.cell_models()
 
 
 def test_unknown_outputs_are_read():
@@ -44,7 +90,7 @@ def test_bench_without_checks_fails():
 
 
 @pytest.mark.parametrize("output", [
-    "reset: 9 of 9 outputs unknown at power-up\nreset: the outputs were not unknown at power-up\n",
+    "reset: 11 of 11 outputs unknown at power-up\nreset: the outputs were not unknown at power-up\n",
     "reset: end of test, x outputs still unknown\n",
 ])
 def test_reset_without_a_readable_end_fails(output):

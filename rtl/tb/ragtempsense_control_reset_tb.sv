@@ -4,24 +4,29 @@
 
 module ragtempsense_control_reset_tb;
 
-  localparam int OUTPUTS = 9;
+  localparam int OUTPUTS = 11;
   localparam int LOW_EDGES = 3;
+  localparam int SETTLE_NS = 10;
 
   logic       clk = 1'b0;
   logic       start = 1'b0;
   logic       mode = 1'b0;
+  logic       dem = 1'b0;
   logic       cmp = 1'b0;
   logic [9:0] code;
   logic       done;
+  logic       phase;
   logic       sample;
   logic       toprst;
   logic       az1;
   logic       az2;
   logic       latch;
   logic       lp;
+  logic       swap;
   logic [9:0] bits;
 
-  string names [OUTPUTS] = '{"code", "done", "sample", "toprst", "az1", "az2", "latch", "lp", "bits"};
+  string names [OUTPUTS] = '{"code", "done", "phase", "sample", "toprst", "az1", "az2", "latch", "lp",
+                            "swap", "bits"};
   bit    unknown [OUTPUTS];
 
   // No flip-flop of the control is initialised, so it starts as it would at power-up.
@@ -29,15 +34,18 @@ module ragtempsense_control_reset_tb;
       .clk(clk),
       .start(start),
       .mode(mode),
+      .dem(dem),
       .cmp(cmp),
       .code(code),
       .done(done),
+      .phase(phase),
       .sample(sample),
       .toprst(toprst),
       .az1(az1),
       .az2(az2),
       .latch(latch),
       .lp(lp),
+      .swap(swap),
       .bits(bits)
   );
 
@@ -46,8 +54,8 @@ module ragtempsense_control_reset_tb;
   function automatic int count_unknown;
     logic [9:0] values [OUTPUTS];
     int count;
-    values = '{code, {9'd0, done}, {9'd0, sample}, {9'd0, toprst}, {9'd0, az1}, {9'd0, az2},
-               {9'd0, latch}, {9'd0, lp}, bits};
+    values = '{code, {9'd0, done}, {9'd0, phase}, {9'd0, sample}, {9'd0, toprst}, {9'd0, az1},
+               {9'd0, az2}, {9'd0, latch}, {9'd0, lp}, {9'd0, swap}, bits};
     count = 0;
     for (int index = 0; index < OUTPUTS; index++) begin
       if ($isunknown(values[index])) begin
@@ -71,11 +79,12 @@ module ragtempsense_control_reset_tb;
     for (int index = 0; index < OUTPUTS; index++) unknown[index] = 1'b0;
 
     // hold START low, then look in both clock phases
+    // The gate-level netlist moves its flip-flops one unit delay after the edge.
     repeat (LOW_EDGES) @(posedge clk);
-    #1;
+    #(SETTLE_NS);
     high_phase = count_unknown();
     @(negedge clk);
-    #1;
+    #(SETTLE_NS);
     low_phase = count_unknown();
     $display("reset: after %0d rising edges, %0d unknown with CLK high, %0d with CLK low",
              LOW_EDGES, high_phase, low_phase);

@@ -10,25 +10,32 @@ module ragtempsense_control_tb;
   localparam int TARGET_COUNT = 64;
   localparam int CYCLE_LIMIT = 10000;
   localparam int REPORT_LIMIT = 20;
+  localparam int SETTLE_NS = 10;
+  localparam int DEM_CONVERSIONS = 6;
 
   logic       clk = 1'b0;
   logic       start = 1'b0;
   logic       mode = 1'b0;
+  logic       dem = 1'b0;
   logic       cmp = 1'b0;
   logic [9:0] code;
   logic       done;
+  logic       phase;
   logic       sample;
   logic       toprst;
   logic       az1;
   logic       az2;
   logic       latch;
   logic       lp;
+  logic       swap;
   logic [9:0] bits;
 
   int half_period_ns = FAST_HALF_NS;
   int cycles = 0;
   int checks = 0;
   int failures = 0;
+  int dem_checks = 0;
+  int dem_failures = 0;
   bit checking = 1'b0;
 
   logic       ref_meta = 1'b0;
@@ -36,21 +43,26 @@ module ragtempsense_control_tb;
   int         ref_cycle = IDLE;
   logic [9:0] ref_code = 10'd0;
   logic       ref_lp = 1'b0;
+  logic       ref_swap = 1'b0;
+  logic       ref_phase = 1'b0;
   logic [9:0] target = 10'd0;
 
   ragtempsense_control dut (
       .clk(clk),
       .start(start),
       .mode(mode),
+      .dem(dem),
       .cmp(cmp),
       .code(code),
       .done(done),
+      .phase(phase),
       .sample(sample),
       .toprst(toprst),
       .az1(az1),
       .az2(az2),
       .latch(latch),
       .lp(lp),
+      .swap(swap),
       .bits(bits)
   );
 
@@ -80,6 +92,20 @@ module ragtempsense_control_tb;
       fail($sformatf("%s is %b, expected %b (cycle %0d)", name, actual, expected, ref_cycle));
   endtask
 
+  // count the DEM checks on their own
+  task automatic fail_dem(input string message);
+    dem_failures++;
+    if (dem_failures <= REPORT_LIMIT) $display("tb: DEM FAIL at %0d ns: %s", $time, message);
+    if (dem_failures == REPORT_LIMIT) $display("tb: further DEM failures are counted, not printed");
+  endtask
+
+  task automatic compare_dem(input string name, input logic actual, input logic expected);
+    dem_checks++;
+    if (actual !== expected)
+      fail_dem($sformatf("%s is %b, expected %b (cycle %0d, DEM %b)", name, actual, expected,
+                         ref_cycle, dem));
+  endtask
+
   // decide at each latch rise, as the comparator does
   always @(posedge latch) cmp <= (target >= bits);
 
@@ -91,11 +117,15 @@ module ragtempsense_control_tb;
       ref_cycle <= IDLE;
       ref_code  <= 10'd0;
       ref_lp    <= mode;
+      ref_swap  <= 1'b0;
+      ref_phase <= 1'b0;
     end else begin
       ref_cycle <= (ref_cycle == IDLE || ref_cycle == 13) ? 0 : ref_cycle + 1;
       if (ref_cycle == 12) begin
-        ref_code <= target;
-        ref_lp   <= mode;
+        ref_code  <= target;
+        ref_lp    <= mode;
+        ref_swap  <= dem && !ref_swap;
+        ref_phase <= ref_swap;
       end
     end
   end
@@ -129,23 +159,47 @@ module ragtempsense_control_tb;
     compare("LP", {9'd0, lp}, {9'd0, ref_lp});
     compare("bits", bits, expected_bits(ref_cycle, target));
     compare("CODE", code, ref_code);
+    compare_dem("SWAP", swap, ref_swap);
+    compare_dem("PHASE", phase, ref_phase);
   endtask
 
+  // The gate-level netlist moves its flip-flops one unit delay after the edge, so every
+  // output is read a settling time after it.
   always @(posedge clk) begin
-    #1;
+    #(SETTLE_NS);
     if (checking) check_outputs(1'b1);
   end
 
   always @(negedge clk) begin
-    #1;
+    #(SETTLE_NS);
     if (checking) check_outputs(1'b0);
+  end
+
+  // check that SWAP holds through every conversion
+  // A conversion runs from its return to sampling (cycle 13, or cycle 0 after idle) to its
+  // last decision, so SWAP may move only at the edges into cycle 13 and into idle.
+  logic previous_swap = 1'b0;
+  int   swap_toggles = 0;
+  int   swap_rises_without_dem = 0;
+
+  always @(posedge clk) begin
+    #(SETTLE_NS);
+    if (checking) begin
+      dem_checks++;
+      if (ref_cycle <= 12 && swap !== previous_swap)
+        fail_dem($sformatf("SWAP changed from %b to %b in cycle %0d", previous_swap, swap,
+                           ref_cycle));
+      if (ref_cycle == 13 && swap !== previous_swap) swap_toggles++;
+      if (!dem && swap === 1'b1 && previous_swap !== 1'b1) swap_rises_without_dem++;
+    end
+    previous_swap = swap;
   end
 
   // check that LP holds from the first sampling cycle to the last decision
   logic previous_lp = 1'b0;
 
   always @(posedge clk) begin
-    #1;
+    #(SETTLE_NS);
     if (checking) begin
       checks++;
       if (ref_cycle != IDLE && ref_cycle != 13 && lp !== previous_lp)
@@ -172,6 +226,27 @@ module ragtempsense_control_tb;
       end
     end
     latch_rises = 0;
+  end
+
+  // keep the SWAP of the conversion under way, read at its first decision
+  logic conversion_swap = 1'b0;
+
+  always @(posedge clk) begin
+    #(SETTLE_NS);
+    if (ref_cycle == 3) conversion_swap = swap;
+  end
+
+  // judge PHASE at each DONE against the SWAP its conversion ran with
+  int phase_ones = 0;
+
+  always @(posedge done) begin
+    if (checking && ref_cycle == 13) begin
+      dem_checks++;
+      if (phase !== conversion_swap)
+        fail_dem($sformatf("PHASE is %b at DONE, the conversion ran with SWAP %b", phase,
+                           conversion_swap));
+      if (phase === 1'b1) phase_ones++;
+    end
   end
 
   // judge the code at each DONE
@@ -259,6 +334,8 @@ module ragtempsense_control_tb;
     compare({context_name, ": DONE"}, {9'd0, done}, 10'd0);
     compare({context_name, ": bits"}, bits, 10'd0);
     compare({context_name, ": CODE"}, code, 10'd0);
+    compare_dem({context_name, ": SWAP"}, swap, 1'b0);
+    compare_dem({context_name, ": PHASE"}, phase, 1'b0);
   endtask
 
   task automatic run_targets;
@@ -387,6 +464,98 @@ module ragtempsense_control_tb;
     $display("tb: mode changes done, %0d failures so far", failures);
   endtask
 
+  // convert back to back in DEM mode and follow SWAP and PHASE
+  task automatic convert_with_dem(input int conversions, input int offset);
+    logic expected_swap;
+    $display("tb: %0d conversions in DEM mode", conversions);
+    drive_start(1'b1);
+    expected_swap = 1'b0;
+    for (int index = 0; index < conversions; index++) begin
+      target = targets[offset + index];
+      wait_for_cycle(3);
+      compare_dem($sformatf("SWAP of DEM conversion %0d", index), swap, expected_swap);
+      @(posedge done);
+      compare_dem($sformatf("PHASE at DONE of DEM conversion %0d", index), phase, expected_swap);
+      expected_swap = !expected_swap;
+    end
+  endtask
+
+  // end the conversions with START low and check that SWAP and PHASE clear
+  task automatic stop_and_expect_idle(input string context_name);
+    drive_start(1'b0);
+    repeat (4) @(posedge clk);
+    #(half_period_ns / 2);
+    expect_idle(context_name);
+  endtask
+
+  // drop START in a DEM conversion that runs with SWAP = 1
+  task automatic abort_with_swap(input int abort_cycle);
+    $display("tb: START falling in cycle %0d of a DEM conversion with SWAP = 1", abort_cycle);
+    target = targets[60];
+    drive_start(1'b1);
+
+    // SWAP turns to 1 at the edge into cycle 13 of the first conversion
+    if (abort_cycle < 13) @(posedge done);
+    wait_for_cycle(abort_cycle);
+    compare_dem($sformatf("SWAP before the abort in cycle %0d", abort_cycle), swap, 1'b1);
+    start = 1'b0;
+    repeat (5) @(posedge clk);
+    #(half_period_ns / 2);
+    expect_idle($sformatf("DEM conversion ended in cycle %0d", abort_cycle));
+  endtask
+
+  // change DEM under a START pulse that no rising edge sees
+  task automatic change_dem_missed_pulse(input logic new_dem);
+    $display("tb: DEM to %b under a START pulse too short for the synchroniser", new_dem);
+    target = targets[61 + new_dem];
+    drive_start(1'b1);
+    wait_for_cycle(5);
+    @(posedge clk);
+    #(half_period_ns / 2);
+    start = 1'b0;
+    dem = new_dem;
+    #(half_period_ns / 2);
+    start = 1'b1;
+    repeat (3) @(posedge done);
+  endtask
+
+  task automatic run_dem;
+    int toggles_before;
+
+    // turn DEM on with START low, then convert and restart twice
+    drive_start(1'b0);
+    dem = 1'b1;
+    repeat (3) @(posedge clk);
+    convert_with_dem(DEM_CONVERSIONS, 20);
+    stop_and_expect_idle("after the DEM conversions");
+    convert_with_dem(3, 30);
+    stop_and_expect_idle("after three DEM conversions");
+
+    // drop START in every cycle of a conversion with SWAP = 1
+    for (int abort_cycle = 0; abort_cycle <= 13; abort_cycle++) abort_with_swap(abort_cycle);
+
+    // turn DEM off with START low and check that SWAP never moves
+    dem = 1'b0;
+    repeat (3) @(posedge clk);
+    $display("tb: %0d conversions with DEM off", DEM_CONVERSIONS);
+    toggles_before = swap_toggles;
+    drive_start(1'b1);
+    for (int index = 0; index < DEM_CONVERSIONS; index++) begin
+      target = targets[40 + index];
+      @(posedge done);
+    end
+    dem_checks++;
+    if (swap_toggles != toggles_before)
+      fail_dem($sformatf("SWAP moved %0d times with DEM off", swap_toggles - toggles_before));
+    stop_and_expect_idle("after the conversions with DEM off");
+
+    // follow DEM changed under a missed START pulse at the return to sampling
+    change_dem_missed_pulse(1'b1);
+    change_dem_missed_pulse(1'b0);
+    stop_and_expect_idle("after the missed DEM pulses");
+    $display("tb: DEM cases done, %0d DEM failures so far", dem_failures);
+  endtask
+
   // check that every case was reached
   task automatic check_coverage;
     checks++;
@@ -400,6 +569,15 @@ module ragtempsense_control_tb;
       fail("codes 0, 1, 1022 and 1023 were not all matched");
     checks++;
     if (aborts != 28) fail($sformatf("%0d of 28 aborts ran", aborts));
+    dem_checks++;
+    if (swap_toggles < 2 * DEM_CONVERSIONS)
+      fail_dem($sformatf("SWAP toggled only %0d times in DEM mode", swap_toggles));
+    dem_checks++;
+    if (phase_ones < DEM_CONVERSIONS / 2)
+      fail_dem($sformatf("PHASE was 1 at only %0d DONE pulses", phase_ones));
+    dem_checks++;
+    if (swap_rises_without_dem != 0)
+      fail_dem($sformatf("SWAP rose %0d times with DEM off", swap_rises_without_dem));
   endtask
 
   initial begin
@@ -414,10 +592,12 @@ module ragtempsense_control_tb;
     run_aborts(1'b0);
     run_aborts(1'b1);
     run_mode_changes();
+    run_dem();
     check_coverage();
 
     $display("tb: %0d conversions matched, %0d even and %0d odd", matched, matched_even,
              matched_odd);
+    $display("tb: end of DEM cases, %0d checks, %0d failures", dem_checks, dem_failures);
     $display("tb: end of bench, %0d checks, %0d failures", checks, failures);
     $finish;
   end
