@@ -30,6 +30,11 @@ edge that ends DONE.
 LP is unchanged. It takes MODE in idle and at the rising edge of cycle 13, where the control
 returns to sampling, so it never moves between the first sampling cycle and the last decision.
 
+SWAP and PHASE, added with the DEM mode, clear on `start_sync` low as CODE does, so they are known
+at the third rising edge too. LATCH and DONE now leave the kit's clock gates. Their latches are
+transparent while CLK is high and take the window flip-flops, which are known at the third rising
+edge, and the gate's AND holds each output at 0 while CLK is high in any case.
+
 ## Results
 
 You can run the benches with `make logic`, or as the sign-off bench `logic`. The figures below come
@@ -45,9 +50,16 @@ commit that carries this note.
 Most failures of the old RTL are CODE still unknown after the idle cycles at the start and after
 aborts. Verilator starts every flop at 0, so it shows fewer.
 
+With SWAP and PHASE the power-up test counts 11 outputs. At commit e56f7b4 it still gives 0
+unknown outputs on the RTL, and 0 on the routed netlist with the kit's cell models
+(`logic.gate_unknown_outputs`, see `control-gate-level.md`), both from
+`signoff sim signoff/ragtempsense.toml logic --corner tt -j 1`. The test now reads the outputs
+10 ns after each edge instead of 1 ns, because the netlist's flip-flops change 1 ns after it.
+
 The synthesised netlist (`build/synth/ragtempsense_control.v`) was run in Icarus with the kit's
 functional cell models and zero delay against both testbenches, on the RTL of commit 9933529
-(which took MODE in idle only), with 0 failures and 0 unknown outputs. That run is not part of CI.
+(which took MODE in idle only), with 0 failures and 0 unknown outputs. That run was not part of
+CI. The routed netlist now runs in the logic bench instead.
 The conversion bench at tt, 50 C, fast mode (`signoff sim signoff/ragtempsense.toml conversion
 --corner tt --at temp=50 --at lpmode=0 -j 2`, commit 9933529, core extracted, other blocks
 schematic) gives code 603 against 602.93, an error of 0.07 LSB.
