@@ -18,7 +18,7 @@ set_timing_derate -late -net_delay 1.05
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
-set_load 0.010 [get_ports {code[*] done}]
+set_load 0.010 [get_ports {code[*] done phase}]
 
 # DEC from the comparator
 # The latch fires at the falling edge, so DEC is launched by that edge and only the low phase
