@@ -58,7 +58,7 @@ commit e56f7b4 and simulated in Icarus. Each raised DEM failures and left the re
 ## Results
 
 The figures below come from `signoff sim signoff/ragtempsense.toml logic --corner tt -j 1` at
-commit e56f7b4.
+commit a75c305.
 
 | Figure | Value |
 |---|---|

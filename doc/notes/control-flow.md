@@ -2,9 +2,9 @@
 
 `make flow` takes the control through the stock OpenROAD flow on sky130hd with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners and the 5 % derate of
-`flow/ragtempsense_control.sdc`. At commit e56f7b4 it gave the figures below, which the flow
+`flow/ragtempsense_control.sdc`. At commit a75c305 it gave the figures below, which the flow
 bench printed in `signoff sim signoff/ragtempsense.toml flow --corner tt`. The run took about
-85 CPU-seconds.
+80 CPU-seconds.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -16,7 +16,8 @@ bench printed in `signoff sim signoff/ragtempsense.toml flow --corner tt`. The r
 Detailed routing left no DRC violation and no antenna violation. The block holds 190 cells
 (without tap and fill cells) with 1901 um² of cell area on a die of 4273 um². The setup slack is
 set by the 50 ns output budget, not by the logic, and the worst hold path is the synchroniser's
-second flip-flop into `busy` at the fast corner.
+second flip-flop into `busy` at the fast corner. Clock tree synthesis skips the nets behind the
+clock inverters and the two gates (warning CTS-0041), because each has one sink.
 
 ## Clock gating of LATCH and DONE
 

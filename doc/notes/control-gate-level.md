@@ -24,11 +24,12 @@ on another leaf within the same time step, which is a simulation race and not a 
 
 ## Settling time in the benches
 
-Both benches used to read the outputs 1 ns after each clock edge. Against the netlist of the
-RTL that became commit e56f7b4, the power-up test then found 9 outputs unknown with CLK high after three rising edges and none with CLK low. The
-flip-flops change exactly 1 ns after the edge, so the bench read them in the same time step as
-they changed. Both benches now read every output 10 ns after the edge, which is still early in the
-500 ns half period. The RTL results did not change.
+Both benches used to read the outputs 1 ns after each clock edge. Against the netlist of the RTL
+that became commit e56f7b4, the power-up test then found 9 outputs unknown with CLK high after
+three rising edges and none with CLK low. The flip-flops change exactly 1 ns after the edge, so
+the bench read them in the same time step as they changed. Both benches now read every output
+10 ns after the edge, which is still early in the 500 ns half period. The RTL results did not
+change.
 
 ## Refusals
 
@@ -43,7 +44,7 @@ failures.
 ## Results
 
 The figures below come from `signoff sim signoff/ragtempsense.toml logic --corner tt -j 1` at
-commit e56f7b4, after `make flow`.
+commit a75c305, after `make flow`.
 
 | Figure | Value |
 |---|---|

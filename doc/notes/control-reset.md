@@ -50,7 +50,7 @@ commit that carries this note.
 Most failures of the old RTL are CODE still unknown after the idle cycles at the start and after
 aborts. Verilator starts every flop at 0, so it shows fewer.
 
-With SWAP and PHASE the power-up test counts 11 outputs. At commit e56f7b4 it still gives 0
+With SWAP and PHASE the power-up test counts 11 outputs. At commit a75c305 it still gives 0
 unknown outputs on the RTL, and 0 on the routed netlist with the kit's cell models
 (`logic.gate_unknown_outputs`, see `control-gate-level.md`), both from
 `signoff sim signoff/ragtempsense.toml logic --corner tt -j 1`. The test now reads the outputs
