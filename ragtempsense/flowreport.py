@@ -17,7 +17,8 @@ NUMBER = r"(-?\d+(?:\.\d+)?)"
 SLACKS = ("setup_slack_ns", "hold_slack_ns", "gating_setup_slack_ns", "gating_hold_slack_ns")
 CORNER_LINE = re.compile(rf"^({'|'.join(SLACKS)}) (\w+) {NUMBER}$")
 COUNT_LINE = re.compile(r"^(antenna_nets|cells|gating_cells) (\d+)$")
-GATING_END = re.compile(r"^Endpoint: (\S+)\s+\(rising clock gating-check end-point clocked by [^)]*\)\n"
+GATING_END = re.compile(r"^Endpoint: (\S+)\s+"
+                        r"\(rising clock gating-check end-point clocked by [^)]*\)\n"
                         r"Path Group: \S+\nPath Type: (max|min)\nCorner: (\w+)$", re.MULTILINE)
 GATING_SLACK = re.compile(rf"^\s*{NUMBER}\s+slack \((MET|VIOLATED)\)$", re.MULTILINE)
 AREA_LINE = re.compile(rf"^(cell_area_um2|die_area_um2) {NUMBER}$")

@@ -90,7 +90,8 @@ def test_bench_without_checks_fails():
 
 
 @pytest.mark.parametrize("output", [
-    "reset: 11 of 11 outputs unknown at power-up\nreset: the outputs were not unknown at power-up\n",
+    ("reset: 11 of 11 outputs unknown at power-up\n"
+     "reset: the outputs were not unknown at power-up\n"),
     "reset: end of test, x outputs still unknown\n",
 ])
 def test_reset_without_a_readable_end_fails(output):
