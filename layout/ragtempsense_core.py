@@ -18,6 +18,9 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -106,6 +109,13 @@ class Drawer:
         self.rect(MET2, x0, y0, x1, y1)
         self.rect(MET3, x0, y0, x1, y1)
 
+    def via3(self, x0, y0, x1, y1):
+        """via3 array in a box, met3 and met4 around it."""
+        x0, y0, x1, y1 = grow_to(x0, y0, x1, y1, 0.4)
+        self.cuts(VIA3, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.2, 0.4)
+        self.rect(MET3, x0, y0, x1, y1)
+        self.rect(MET4, x0, y0, x1, y1)
+
     # transistors
     def mos(self, x, y, width, length, fingers, kind, lvt=False, gate_side="top", well=True):
         """Fingers side by side in x, sharing diffusion; W runs in y from y.
@@ -138,14 +148,21 @@ class Drawer:
         else:
             head0, head1 = y0 - gap - CONTACT, y0 - gap
             poly0, poly1 = y0 - reach, y1 + ENDCAP
+        bus_x0, bus_x1 = x0 + SD, x1 - SD
+        short = length < CONTACT + 0.16
         for i in range(fingers):
             gx0 = x0 + SD + i * pitch
             gx1 = gx0 + length
             self.rect(POLY, gx0, poly0, gx1, poly1)
-            self.cuts(LICON, gx0 + 0.08, head0, gx1 - 0.08, head1, CONTACT, LICON_PITCH)
-            self.rect(NPC, gx0 - 0.1 + 0.05, head0 - 0.1, gx1 + 0.1 - 0.05, head1 + 0.1)
+            if not short:
+                self.cuts(LICON, gx0 + 0.08, head0, gx1 - 0.08, head1, CONTACT, LICON_PITCH)
+                self.rect(NPC, gx0 - 0.1 + 0.05, head0 - 0.1, gx1 + 0.1 - 0.05, head1 + 0.1)
+        # a gate narrower than a contact and its enclosure is contacted on a poly strap across the fingers
+        if short:
+            self.rect(POLY, bus_x0 - 0.06, head0 - 0.08, bus_x1 + 0.06, head1 + 0.08)
+            self.cuts(LICON, bus_x0 + 0.08, head0, bus_x1 - 0.08, head1, CONTACT, LICON_PITCH)
+            self.rect(NPC, bus_x0 - 0.1, head0 - 0.18, bus_x1 + 0.1, head1 + 0.18)
         # the gate bus joins every head on li1, with mcons along it
-        bus_x0, bus_x1 = x0 + SD, x1 - SD
         self.rect(LI, bus_x0, head0, bus_x1, head1)
         self.cuts(MCON, bus_x0 + 0.06, head0, bus_x1 - 0.06, head1, CONTACT, MCON_PITCH)
         gate = self.rect(MET1, bus_x0, head0 - 0.03, bus_x1, head1 + 0.03)
@@ -285,8 +302,8 @@ RES_PITCH = 1.5
 RES_LENGTH = 35.5
 RING = 0.5
 WIDTH = 46.0
-CHANNEL = ("VSS", "nmidref", "nmid1", "nmid2", "ngate", "pgate", "sgate", "kick", "vbn", "vbp")
-EXTERNAL = ("ngate", "pgate", "sgate", "kick", "vbn", "vbp")
+CHANNEL = ("VSS", "nmidref", "nmid1", "nmid2", "ngate", "pgate", "sgate", "kick", "vbn", "vbp", "SWAP", "swapb")
+EXTERNAL = ("ngate", "pgate", "sgate", "kick", "vbn", "vbp", "SWAP", "swapb")
 
 
 def draw_nmos(d, x, y):
@@ -413,6 +430,7 @@ def draw_nmos(d, x, y):
         ("XSD", 2.0, 1.0, 1, False, ("VSS", "kick"), "ngate"),
         ("XSI", 1.0, 1.0, 1, False, ("VSS", "pgate"), "kick"),
         ("XSJ", 1.0, 1.0, 1, False, ("VSS", "sgate"), "kick"),
+        ("XINVN", 0.5, 0.5, 1, False, ("VSS", "swapb"), "SWAP"),
     ]
     sx = block_left + 0.8
     for name, width, length, fingers, lvt, nets, gate_net in small:
@@ -478,7 +496,7 @@ def draw_nmos(d, x, y):
 
 # sensor mirror rows (A is XP3, B is XP4, R is XP8, d a dummy)
 SENSOR_PATTERN = ["ABRBA", "BARAB", "ABdBA", "BARAB"]
-SENSOR_NETS = {"A": "pmidq1", "B": "pmidq2", "R": "pmidref"}
+SENSOR_NETS = {"A": "srca", "B": "srcb", "R": "pmidref"}
 
 # loop mirror rows
 LOOP_PATTERN = [
@@ -507,7 +525,7 @@ LOOP_Y = 10.0
 SENSOR_Y = LOOP_Y + 2 * (LOOP_WIDTH + ROW_GAP)
 
 # track offsets within a row
-SENSOR_TRACKS = {"VDD": 1.0, "pmidq1": 6.0, "pmidq2": 10.0, "pmidref": 14.0}
+SENSOR_TRACKS = {"VDD": 1.0, "srca": 6.0, "srcb": 10.0, "pmidref": 14.0}
 SENSOR_TRACK = 0.6
 LOOP_TRACKS = {"VDD": 0.8, "pmid1": 2.6, "pmid2": 4.4, "pmidbuf": 6.2, "pmidcmp": 8.0}
 LOOP_TRACK = 0.5
@@ -706,6 +724,86 @@ def draw_cascodes(drawer, x, y):
     return trunks, stubs
 
 
+# swap switches in the free column beside XP7, below it and above the loop row's supply track
+# name, left edge, source, drain, gate
+SWITCHES = [
+    ("XSWA1", 129.2, "srca", "pmidq1", "SWAP"),
+    ("XSWB1", 132.45, "srcb", "pmidq1", "swapb"),
+    ("XSWA2", 135.7, "srca", "pmidq2", "swapb"),
+    ("XSWB2", 138.95, "srcb", "pmidq2", "SWAP"),
+]
+SWITCH_Y = 12.2
+SWITCH_FINGER = 2.5
+SWITCH_TRACKS = {"pmidq2": 12.35, "pmidq1": 12.95, "srcb": 13.55, "srca": 14.15}
+GATE_TRACKS = {"SWAP": 15.55, "swapb": 16.15}
+TRACK = 0.32
+INVERTER_X = 142.0
+SWAP_COLUMNS = {"SWAP": 141.4, "swapb": 142.6}
+COLUMN_TOP = 10.3
+
+
+def draw_swap(drawer, x, y, trunks):
+    """Swap switches and the inverter's PMOS; returns the source track levels and the stubs."""
+    base = y + SWITCH_Y
+    level = {net: y + offset for net, offset in {**SWITCH_TRACKS, **GATE_TRACKS}.items()}
+    supply0 = y + LOOP_Y + LOOP_TRACKS["VDD"]
+    spans = {net: [] for net in level}
+
+    # place the four switches alike, gates up
+    for name, left, source, drain, gate_net in SWITCHES:
+        strips, gate = drawer.mos(x + left, base, SWITCH_FINGER, 0.2, 4, "p", gate_side="top", well=False)
+        for k, strip in enumerate(strips):
+            net = source if k % 2 == 0 else drain
+            via1_on(drawer, strip, level[net], level[net] + TRACK)
+            spans[net].append(centre(strip))
+        riser = centre(gate)
+        drawer.rect(MET1, riser - 0.16, gate.top, riser + 0.16, level[gate_net] + TRACK)
+        drawer.via1(riser - 0.16, level[gate_net], riser + 0.16, level[gate_net] + TRACK)
+        spans[gate_net].append(riser)
+
+    # place the inverter's PMOS, source down to the loop row's supply track
+    strips, gate = drawer.mos(x + INVERTER_X, base, 1.0, 0.5, 1, "p", gate_side="top", well=False)
+    source, drain = strips
+    drawer.rect(MET1, source.left, supply0, source.right, source.bottom)
+    via1_on(drawer, source, supply0, supply0 + LOOP_TRACK)
+    riser = gate.left + 0.16
+    drawer.rect(MET1, riser - 0.16, gate.top, riser + 0.16, level["SWAP"] + TRACK)
+    drawer.via1(riser - 0.16, level["SWAP"], riser + 0.16, level["SWAP"] + TRACK)
+    spans["SWAP"].append(riser)
+    jog = base + 0.2
+    via1_on(drawer, drain, jog, jog + TRACK)
+    column_b = x + SWAP_COLUMNS["swapb"]
+    drawer.rect(MET2, centre(drain) - 0.2, jog, column_b + 0.2, jog + TRACK)
+    via2_at(drawer, column_b, jog, jog + TRACK)
+
+    # sources meet the sensor trunks, drains drop to the cascode landings
+    for net in ("srca", "srcb", "pmidq1", "pmidq2"):
+        spans[net].append(trunks["pmidq1" if net in ("srca", "pmidq1") else "pmidq2"])
+    for net, offset in SWAP_COLUMNS.items():
+        spans[net].append(x + offset)
+    for net, xs in spans.items():
+        drawer.rect(MET2, min(xs) - 0.2, level[net], max(xs) + 0.2, level[net] + TRACK)
+    land0 = y + LANDING[0]
+    for source, drain in (("srca", "pmidq1"), ("srcb", "pmidq2")):
+        tx = trunks[drain]
+        trunks[source] = tx
+        via2_at(drawer, tx, level[source], level[source] + TRACK)
+        via2_at(drawer, tx, level[drain], level[drain] + TRACK)
+        drawer.rect(MET3, tx - 0.2, land0, tx + 0.2, level[drain] + TRACK)
+
+    # SWAP and its complement leave the group on met2 below the supply track, met3 above it
+    stubs = {}
+    for net, offset in SWAP_COLUMNS.items():
+        cx = x + offset
+        top = level[net] + TRACK
+        via2_at(drawer, cx, level[net], top)
+        drawer.rect(MET3, cx - 0.2, y + COLUMN_TOP - 0.37, cx + 0.2, top)
+        via2_at(drawer, cx, y + COLUMN_TOP - 0.37, y + COLUMN_TOP)
+        stubs[net] = [met2_column(drawer, cx, y, y + COLUMN_TOP)]
+    bottoms = {net: level[net] for net in ("srca", "srcb")}
+    return bottoms, stubs
+
+
 def draw_pmos(drawer, x, y):
     width = 2 * EDGE + COLUMNS * FINGER + (COLUMNS - 1) * COLUMN_GAP
     height = SENSOR_Y + 6 * SENSOR_WIDTH + 5 * ROW_GAP + EDGE
@@ -717,6 +815,8 @@ def draw_pmos(drawer, x, y):
 
     trunks, stubs = draw_cascodes(drawer, x, y)
     land0 = y + LANDING[0]
+    bottoms, swap_stubs = draw_swap(drawer, x, y, trunks)
+    stubs.update(swap_stubs)
     tops = {}
 
     # place the loop mirror
@@ -758,7 +858,7 @@ def draw_pmos(drawer, x, y):
 
     # run the trunks down to the cascode row
     for net, top in tops.items():
-        drawer.rect(MET3, trunks[net] - 0.2, land0, trunks[net] + 0.2, top)
+        drawer.rect(MET3, trunks[net] - 0.2, bottoms.get(net, land0), trunks[net] + 0.2, top)
 
     result = {net: boxes for net, boxes in sorted(stubs.items())}
     result["bbox"] = db.DBox(x, y, x + width, y + height)
@@ -789,6 +889,33 @@ def channel(d, y0, nets):
         for px, py in pins:
             d.rect(MET3, px - 0.3, min(py, y - 0.185), px + 0.3, max(py, y + 0.185))
             d.via2(px - 0.3, y - 0.185, px + 0.3, y + 0.185)
+
+
+# kick capacitor, cap_mim_m3_1 with its bottom plate on VDD, right of the pnp array
+KICK_CAP = (100.0, 37.0, 10.0)
+KICK_PAD_X = 96.5
+VDD_FEED_X = 105.0
+
+
+def draw_kick_cap(d, ring_y0, ring_y1):
+    """MIM capacitor from kick to VDD; returns the kick pad's pin."""
+    x0, y0, side = KICK_CAP
+    x1, y1 = x0 + side, y0 + side
+    d.rect(CAPM, x0, y0, x1, y1)
+    d.rect(MET3, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
+    d.cuts(VIA3, x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3, 0.2, 0.4)
+    d.rect(MET4, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+
+    # top plate out to a pad of kick, well clear of the bottom plate
+    middle = (y0 + y1) / 2
+    d.rect(MET4, KICK_PAD_X - 0.5, middle - 0.5, x0 + 0.5, middle + 0.5)
+    d.via3(KICK_PAD_X - 0.5, middle - 0.5, KICK_PAD_X + 0.5, middle + 0.5)
+
+    # bottom plate up to the PMOS group's ring
+    d.rect(MET3, VDD_FEED_X - 0.5, y1, VDD_FEED_X + 0.5, ring_y1)
+    d.via1(VDD_FEED_X - 0.5, ring_y0, VDD_FEED_X + 0.5, ring_y1)
+    d.via2(VDD_FEED_X - 0.5, ring_y0, VDD_FEED_X + 0.5, ring_y1)
+    return KICK_PAD_X, middle + 0.5
 
 
 def draw_core(layout, pnp_gds):
@@ -828,7 +955,10 @@ def draw_core(layout, pnp_gds):
         d.rect(MET2, min(stub.left, x - 0.2), stub.bottom - 0.6, max(stub.right, x + 0.2), stub.bottom)
         d.via2(x - 0.2, stub.bottom - 0.6, x + 0.2, stub.bottom)
         upper[net] = (x, stub.bottom - 0.3)
-    channel(d, channel_y, {net: [lower[net], upper[net]] for net in nets})
+    pins = {net: [lower[net], upper[net]] for net in nets}
+    ring_y0 = channel_top + RING_INSET
+    pins["kick"].append(draw_kick_cap(d, ring_y0, ring_y0 + RING))
+    channel(d, channel_y, pins)
 
     # ports and the PTAT net, labelled on metal
     for net in ("IBUF", "IBCMP"):
@@ -836,6 +966,7 @@ def draw_core(layout, pnp_gds):
         d.label(net, MET2, stub.center().x, stub.bottom + 0.2)
     d.label("VEB1", MET3, *lower["VEB1"])
     d.label("VEB2", MET3, *lower["VEB2"])
+    d.label("SWAP", MET3, *lower["SWAP"])
     d.label("VSS", MET1, RING / 2, nbox.center().y)
     ring = pmos["bbox"]
     d.label("VDD", MET1, ring.left + RING / 2, ring.center().y)
