@@ -23,23 +23,33 @@ Rtop topsource top 1k
 save v(xcore.ptat) v(veb1) v(veb2) v(iptat_replica) i(viptat_replica)
 op
 let iptat_ua = 1e6 * v(xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
-let veb1_op = v(veb1)
+let dveb_op = v(veb1) - v(veb2)
+let dveb_op_mv = 1e3 * dveb_op
 let veb2_op = v(veb2)
 echo "iptat_ua = $&iptat_ua"
-echo "veb1_op_v = $&veb1_op"
+echo "dveb_op_mv = $&dveb_op_mv"
 echo "veb2_op_v = $&veb2_op"
 set iptat_op = "$&iptat_ua"
-set veb1_op = "$&veb1_op"
+set dveb_op = "$&dveb_op"
 set veb2_op = "$&veb2_op"
 
 * ramp the supply from zero
 echo "ramping the supply"
 tran 20n 50u 0 50n
 
-* find the last time outside the band around the operating point
+* find the last time outside the bands around the operating point
+* A quarter LSB of the conversion is about 20 uV of dVEB, and 0.5 mV of VEB2 is about 0.1 LSB.
 let iptat = 1e6 * v(xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
-let outside = (abs(iptat / $iptat_op - 1) gt 0.01) or (abs(v(veb1) - $veb1_op) gt 0.5e-3) or (abs(v(veb2) - $veb2_op) gt 0.5e-3)
+let dveb = v(veb1) - v(veb2)
+let current_out = abs(iptat / $iptat_op - 1) gt 0.01
+let dveb_out = abs(dveb - $dveb_op) gt 20e-6
+let veb2_out = abs(v(veb2) - $veb2_op) gt 0.5e-3
+let outside = current_out or dveb_out or veb2_out
 let last = length(time) - 1
+let current_us = vecmax(current_out * time) * 1e6
+let dveb_us = vecmax(dveb_out * time) * 1e6
+let veb2_us = vecmax(veb2_out * time) * 1e6
+echo "last outside its band, from the start of the ramp: current $&current_us us, dVEB $&dveb_us us, VEB2 $&veb2_us us"
 let settle_us = (vecmax(outside * time) - 10e-6) * 1e6
 if settle_us lt 0
   let settle_us = 0

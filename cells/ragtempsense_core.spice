@@ -25,12 +25,12 @@ XP4B srcb sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 p
 
 * mirror swap, SWAP = 0 sends A to Q1 and B to Q2
 * The switches sit above the cascodes, which shield the pnp nodes from their on-resistance.
-XSWA1 pmidq1 SWAP srca VDD sky130_fd_pr__pfet_01v8 W=10 L=0.2 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ W/L of 50, about 1 mV at 2 uA
+XSWA1 pmidq1 SWAP srca VDD sky130_fd_pr__pfet_01v8 W=10 L=0.2 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ W/L of 50, about 2 mV at 2 uA at ss_cold
 XSWB2 pmidq2 SWAP srcb VDD sky130_fd_pr__pfet_01v8 W=10 L=0.2 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ as XSWA1
 XSWA2 pmidq2 swapb srca VDD sky130_fd_pr__pfet_01v8 W=10 L=0.2 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ as XSWA1
 XSWB1 pmidq1 swapb srcb VDD sky130_fd_pr__pfet_01v8 W=10 L=0.2 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ as XSWA1
 XINVP swapb SWAP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local complement of SWAP
-XINVN swapb SWAP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XINVN swapb SWAP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drawn in the NMOS group
 
 * PMOS cascodes
 XPC1 ngate vbp pmid1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves room below
@@ -80,7 +80,9 @@ XSD kick ngate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4
 * The sensor gate carries about 33 pF, which its own 0.75 uA would take tens of microseconds to slew. XSJ kicks it together with the loop.
 XSI pgate kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong kick on the loop gate
 XSJ sgate kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong kick on the sensor gate
-XCK kick VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ lifts kick with the supply ramp
+* kick is otherwise fed through XPB and XSU by nanoamperes, so any capacitance on it would set the kick.
+* XCK, about 200 fF, makes kick follow the supply ramp and outweighs the 30 fF of routing around it.
+XCK kick VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ top plate on kick, bottom plate on VDD
 
 * pnp array, Q1 centre, Q2 ring
 XQ1 VSS VSS VEB1 sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -14,11 +14,14 @@ PORTS = ("vdd 0 sample toprst az1 az2 latch lp swap b9 b8 b7 b6 b5 b4 b3 b2 b1 b
 LOGIC = ("sample", "toprst", "az1", "az2", "latch", "lp", "swap",
          "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0")
 
-# logic levels of the static state: sampling with auto-zero, fast mode
-# Only this state has a DC operating point that a conversion passes through. While deciding,
-# TOP floats and the preamplifiers sit wherever the residue puts them.
+# logic levels of the static states: sampling with auto-zero, fast mode, in both mirror swaps
+# Only sampling has a DC operating point that a conversion passes through. While deciding,
+# TOP floats and the preamplifiers sit wherever the residue puts them. The swap switches add
+# their drop below the sensor mirror, through a different switch in each SWAP state.
+SAMPLING = {"sample": 1, "toprst": 1, "az1": 1, "az2": 1}
 STATES = {
-    "sample": {"sample": 1, "toprst": 1, "az1": 1, "az2": 1},
+    "swap0": {**SAMPLING, "swap": 0},
+    "swap1": {**SAMPLING, "swap": 1},
 }
 
 
@@ -134,6 +137,15 @@ def worst(margins):
     return margins[key], key
 
 
+def worst_by_state(margins):
+    """The least margin of each state and its device."""
+    states = {}
+    for (state, path), value in margins.items():
+        if state not in states or value < states[state][0]:
+            states[state] = (value, path)
+    return states
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     cells = os.environ["SIGNOFF_NETLIST"]
@@ -162,12 +174,14 @@ def main():
     margins, currents = parse_results(result.stdout, devices)
     margin, (state, path) = worst(margins)
     for state_name, current in currents.items():
-        print(f"headroom: PTAT current {current:.3f} uA while {state_name}")
+        print(f"headroom: PTAT current {current:.3f} uA in {state_name}")
     bad = [c for c in currents.values() if not 0.5 <= c <= 2.0]
     for (state_name, device_path), value in sorted(margins.items(), key=lambda item: item[1]):
         if value < 0.05:
-            print(f"headroom: {device_path} has {1e3 * value:.1f} mV while {state_name}")
-    print(f"headroom: least margin at {path} while {state}")
+            print(f"headroom: {device_path} has {1e3 * value:.1f} mV in {state_name}")
+    for state_name, (value, device_path) in sorted(worst_by_state(margins).items()):
+        print(f"headroom: least margin in {state_name} is {1e3 * value:.1f} mV at {device_path}")
+    print(f"headroom: least margin of both states at {path} in {state}")
     print(f"iptat_ua = {min(currents.values()):.4f}")
     print(f"margin_mv = {-1e3 if bad else 1e3 * margin:.2f}")
     return 0

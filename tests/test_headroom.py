@@ -26,21 +26,60 @@ def test_no_bias_device_fails():
         headroom.bias_devices(switch_only)
 
 
-def result_text(vds2, vdsat2, vds3, vdsat3):
+def result_text(vds2, vdsat2, vds3, vdsat3, states=None):
     lines = []
-    for state in headroom.STATES:
+    for state in states or headroom.STATES:
         lines.append(f"device {state} xm.xm2 {vds2} {vdsat2}")
         lines.append(f"device {state} xm.xm3 {vds3} {vdsat3}")
         lines.append(f"iptat {state} 1.02")
     return "\n".join(lines)
 
 
+def test_both_swap_states_are_run():
+    assert set(headroom.STATES) == {"swap0", "swap1"}
+    assert headroom.STATES["swap0"]["swap"] == 0
+    assert headroom.STATES["swap1"]["swap"] == 1
+    for levels in headroom.STATES.values():
+        assert levels["sample"] == 1 and levels["az1"] == 1
+
+
+def test_deck_sets_swap_low_then_high():
+    chosen = headroom.bias_devices(devices())
+    deck = headroom.write_deck("header.spice", "cells.spice", chosen, [], 1.62, "kit.spice")
+    swap_lines = [line for line in deck.splitlines() if line.startswith("alter Vswap")]
+    assert swap_lines == ["alter Vswap dc = 0", "alter Vswap dc = 1.62"]
+    assert deck.count("\nop\n") == 2
+
+
 def test_margin_is_vds_less_vdsat_for_either_polarity():
     chosen = headroom.bias_devices(devices())
     margins, currents = headroom.parse_results(result_text(0.30, 0.10, -0.25, -0.12), chosen)
-    assert margins[("sample", "xm.xm2")] == pytest.approx(0.20)
-    assert margins[("sample", "xm.xm3")] == pytest.approx(0.13)
-    assert currents["sample"] == pytest.approx(1.02)
+    assert margins[("swap0", "xm.xm2")] == pytest.approx(0.20)
+    assert margins[("swap1", "xm.xm3")] == pytest.approx(0.13)
+    assert currents["swap1"] == pytest.approx(1.02)
+
+
+def test_missing_swap_state_fails():
+    chosen = headroom.bias_devices(devices())
+    text = result_text(0.3, 0.1, 0.3, 0.1, states=["swap0"])
+    with pytest.raises(ValueError, match="swap1"):
+        headroom.parse_results(text, chosen)
+
+
+@pytest.mark.parametrize("low_state", ["swap0", "swap1"])
+def test_least_margin_is_found_in_either_state(low_state):
+    chosen = headroom.bias_devices(devices())
+    text = result_text(0.30, 0.10, 0.30, 0.10).splitlines()
+    text = [line.replace("xm.xm3 0.3 0.1", "xm.xm3 0.3 0.26") if line.startswith(f"device {low_state} ")
+            else line for line in text]
+    margins, _ = headroom.parse_results("\n".join(text), chosen)
+    margin, (state, path) = headroom.worst(margins)
+    assert (state, path) == (low_state, "xm.xm3")
+    assert margin == pytest.approx(0.04)
+    by_state = headroom.worst_by_state(margins)
+    assert by_state[low_state] == (pytest.approx(0.04), "xm.xm3")
+    other = "swap1" if low_state == "swap0" else "swap0"
+    assert by_state[other][0] == pytest.approx(0.20)
 
 
 @pytest.mark.parametrize("first, second", [((0.30, 0.10), (0.25, 0.20)),
