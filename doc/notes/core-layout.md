@@ -40,3 +40,20 @@ have their emitters on VSS as well.
 
 Six res_high_po strips at a 1.5 um pitch, each with its own rpm and psdm, broke rpm.2 (0.84 um) and
 psdm.1. One rpm, psdm and npc region now covers the whole resistor block.
+
+## Swap switches
+
+The four swap switches were first placed at x = 127 um, taken as the free seventh column of the
+loop mirror. The columns sit at a pitch of 21.08 um (20.58 um fingers and a 0.5 um gap), so that
+column starts at 128.16 um, and the first switch overlapped the loop row's end dummy. LVS reported
+VDD and SWAP shorted through the dummy's rail-tied strips. The group now starts at 129.2 um, clear
+of XP7's source strap at 128.2 to 128.45 um.
+
+A gate of L = 0.2 um is narrower than a poly contact with its enclosure (0.17 um and 0.08 um on
+each side), and the schematic's inverter at L = 0.15 um was narrower still. The MOSFET primitive
+now joins gates shorter than 0.33 um with a poly strap across the fingers above the diffusion and
+contacts the strap, and the inverter is drawn at L = 0.5 um, which the schematic follows.
+
+The inverter's NMOS needs a p-substrate and VSS, which the PMOS group's n-well lacks, so XINVN is
+drawn in the NMOS group beside XSJ and SWAP and its complement cross the channel, as the start-up
+branch does with XSU and XSD.
