@@ -10,4 +10,4 @@ The sensor pair was then moved to a gate line of its own (sgate), fed by an NMOS
 
 ## Fix
 
-A second injector (XSJ) on sgate, driven by the same kick node as the loop injector, slews the sensor line together with the loop. The sensor reference runs at 0.75 uA and the two cascode bias branches at 125 nA each, so the core draws 9.1 uA at tt. The startup bench now gives settle_us of 10.1 at tt, 12.4 at ss_cold and 6.7 at ff_hot. VEB1 and VEB2 are still the last to enter their band at every corner.
+A second injector (XSJ) on sgate, driven by the same kick node as the loop injector, slews the sensor line together with the loop. The sensor reference runs at 0.75 uA and the two cascode bias branches at 125 nA each, so the core draws 9.1 uA at tt. The startup bench then gave settle_us of 10.1 at tt, 12.4 at ss_cold and 6.7 at ff_hot on the schematic, with VEB1 and VEB2 the last to enter their band at every corner. The note on the core start-up branch gives the figures of the kick capacitor and of the settling criterion on ΔV_EB and V_EB2.
