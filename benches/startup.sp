@@ -38,7 +38,8 @@ echo "ramping the supply"
 tran 20n 50u 0 50n
 
 * find the last time outside the bands around the operating point
-* A quarter LSB of the conversion is about 20 uV of dVEB, and 0.5 mV of VEB2 is about 0.1 LSB.
+* One LSB is VEB2/6144 of dVEB (85 to 115 uV), so 20 uV is about a quarter LSB. 0.5 mV of VEB2
+* moves the code by 0.3 LSB at 0 C and 0.8 LSB at 100 C.
 let iptat = 1e6 * v(xcore.ptat) * abs(i(viptat_replica)) / v(iptat_replica)
 let dveb = v(veb1) - v(veb2)
 let current_out = abs(iptat / $iptat_op - 1) gt 0.01
