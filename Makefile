@@ -121,9 +121,11 @@ crossings: all
 # back end constants from the nominal core at tt, outside CI
 # The fit takes the sweep that the model bench writes before it judges any chip, so it
 # goes ahead when the row itself misses, as it can with stale constants.
-BACKEND_RUN := signoff sim signoff/ragtempsense.toml model --corner tt -j 1 --out build/sim/backend
+# BACKEND_VIEW=--schematic fits to the schematic core while its drawing lags behind it.
+BACKEND_VIEW ?=
+BACKEND_RUN := signoff sim signoff/ragtempsense.toml model --corner tt -j 1 $(BACKEND_VIEW) --out build/sim/backend
 
-backend-constants: all
+backend-constants: gds
 	rm -rf build/sim/backend
 	$(BACKEND_RUN) || echo "backend-constants: the model row missed or failed, fitting its sweep"
 	$(PYTHON) -m ragtempsense.fit_backend build/sim/backend/spec/model/tt/core_sweep.csv \

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from ragtempsense import model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,6 +63,20 @@ def parse_figures(text):
     return values
 
 
+def model_code(veb1, veb2, vref, comparator_offsets):
+    """Code of the model's nominal chip against the buffer output, with the mean offset.
+
+    comparator_offsets are the offsets of the model's comparator samples in fast mode, as
+    the offset search finds them at the VEB2 source.
+    """
+    offsets = np.asarray(comparator_offsets, dtype=float)
+    if offsets.size == 0:
+        raise ValueError("no comparator samples")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("a comparator offset is not a number")
+    return model.nominal_code(veb1, veb2, vref, float(offsets.mean()))
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     cells = os.environ["SIGNOFF_NETLIST"]
@@ -90,19 +106,30 @@ def main():
         print(f"agreement: {error}, see conversion.log")
         return 1
 
-    # nominal chip of the model at the same corner
-    print("agreement: core operating point for the model")
-    sweep = model.core_sweep(header, cells, workdir, [temperature])
-    veb1, veb2 = float(sweep["veb1"][0]), float(sweep["veb2"][0])
-    model_code = model.nominal_code(veb1, veb2)
+    # nominal chip of the model at the same corner and temperature
+    try:
+        seeds = model.Seeds(model.seed_offset())
+        simulator = model.Simulator(header, cells, workdir, os.environ["SIGNOFF_VDD"])
+        print(f"agreement: model {seeds.describe()}")
+        print(f"agreement: comparator offset, {len(seeds.comparator)} samples in fast mode")
+        offsets, currents = model.comparator_offsets(simulator, seeds.comparator, lpmodes=(0,))
+        print("agreement: core and buffer operating point for the model")
+        core = model.run_core(simulator, "core", [temperature])
+    except (model.SimulationError, ValueError, KeyError) as error:
+        print(f"agreement: {error}")
+        return 1
+    veb1, veb2, vref = (float(core[key][0]) for key in ("veb1", "veb2", "vref_fast"))
+    code = model_code(veb1, veb2, vref, offsets[:, 0])
+    currents += list(core["iptat_ua"])
 
     # compare
-    window = 0.5 <= macro["iptat_ua"] <= 2.0 and 0.5 <= float(sweep["iptat_ua"][0]) <= 2.0
-    error = macro["code"] - model_code
-    print(f"agreement: macro code {macro['code']:.0f}, model code {model_code}, "
-          f"model V_EB1 {1e3 * veb1:.3f} mV, V_EB2 {1e3 * veb2:.3f} mV")
+    window = 0.5 <= macro["iptat_ua"] <= 2.0 and model.bias_in_window(currents)
+    error = macro["code"] - code
+    print(f"agreement: macro code {macro['code']:.0f}, model code {code}, "
+          f"model V_EB1 {1e3 * veb1:.3f} mV, V_EB2 {1e3 * veb2:.3f} mV, "
+          f"VREF {1e3 * vref:.3f} mV, mean comparator offset {1e6 * offsets.mean():.1f} uV")
     print(f"macro_code = {macro['code']:.0f}")
-    print(f"model_code = {model_code}")
+    print(f"model_code = {code}")
     print(f"iptat_ua = {macro['iptat_ua']:.4f}")
     # A core outside its current window or a voided conversion fails the row with 1000 LSB.
     if not window or abs(macro["code_error_lsb"]) >= 1e3:

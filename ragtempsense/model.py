@@ -10,18 +10,30 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import scipy.linalg
+import scipy.stats
 
 from ragtempsense import backend
 
 TEMPERATURES_C = tuple(range(0, 101, 5))
 MISMATCH_TEMPERATURES_C = (0, 35, 100)
 TRIM_TEMPERATURE_C = 35
-CORE_SEEDS = tuple(range(101, 131))
-COMPARATOR_SEEDS = tuple(range(201, 211))
+CORE_SAMPLES = 30
+COMPARATOR_SAMPLES = 10
+CORE_SEED = 101
+COMPARATOR_SEED = 201
 CAPACITOR_SEED = 301
 CHIP_SEED = 401
 CHIPS = 1000
 TRIM_CONVERSIONS = 16
+PAIR_TRIM_CONVERSIONS = 8
+BUDGET_TEMPERATURES_C = (0, 100)
+
+# Seeds of one draw are this far apart, so two values of SIGNOFF_SEED never share a sample,
+# and the offset wraps to keep ngspice's seed inside a 32-bit integer.
+SEED_STRIDE = 1000
+SEED_WRAP = 2_000_000
+
 KELVIN = 273.15
 BOLTZMANN = 1.380649e-23
 
@@ -56,6 +68,60 @@ IPTAT_LET = "let iptat_ua = 1e6 * v(xcore.ptat) * abs(i(viptat_replica)) / v(ipt
 
 class SimulationError(RuntimeError):
     pass
+
+
+# seeds
+
+def seed_offset(environment=None):
+    """The draw that SIGNOFF_SEED asks for, as a non-negative integer.
+
+    signoff sets the variable for every command and leaves it empty on a run that is not
+    a mismatch sample, which is the model's own draw 0.
+    """
+    environment = os.environ if environment is None else environment
+    if "SIGNOFF_SEED" not in environment:
+        raise ValueError("SIGNOFF_SEED is not set; run the model through signoff")
+    text = environment["SIGNOFF_SEED"].strip()
+    if not text:
+        return 0
+    try:
+        value = int(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_SEED {text!r} is not an integer") from None
+    if value < 0:
+        raise ValueError(f"SIGNOFF_SEED {value} is negative")
+    return value
+
+
+@dataclass(frozen=True)
+class Seeds:
+    offset: int = 0
+
+    def shifted(self, base):
+        return base + SEED_STRIDE * (self.offset % SEED_WRAP)
+
+    @property
+    def core(self):
+        first = self.shifted(CORE_SEED)
+        return tuple(range(first, first + CORE_SAMPLES))
+
+    @property
+    def comparator(self):
+        first = self.shifted(COMPARATOR_SEED)
+        return tuple(range(first, first + COMPARATOR_SAMPLES))
+
+    @property
+    def capacitor(self):
+        return self.shifted(CAPACITOR_SEED)
+
+    @property
+    def chip(self):
+        return self.shifted(CHIP_SEED)
+
+    def describe(self):
+        return (f"seed offset {self.offset}: core {self.core[0]} to {self.core[-1]}, "
+                f"comparator {self.comparator[0]} to {self.comparator[-1]}, "
+                f"capacitors {self.capacitor}, chips {self.chip}")
 
 
 # result lines
@@ -110,7 +176,7 @@ def fit_curve(kelvin, values):
     # scale the columns so the solve is well conditioned
     scale = np.abs(basis).max(axis=0)
     flat = values.reshape(-1, basis.shape[0]).T
-    solution, *_ = np.linalg.lstsq(basis / scale, flat, rcond=None)
+    solution, *_ = scipy.linalg.lstsq(basis / scale, flat)
     return (solution.T / scale).reshape(values.shape[:-1] + (3,))
 
 
@@ -161,11 +227,16 @@ def sar_code(dveb, vref, weights=NOMINAL_WEIGHTS, c_in=C_IN_UNITS, c_top=None, v
     return code
 
 
-def nominal_code(veb1, veb2):
-    """Code of the nominal chip: nominal weights, V_REF = V_EB2, no offset, no noise."""
+def nominal_code(veb1, veb2, vref=None, comparator_offset=0.0):
+    """Code of a chip with nominal weights and no noise.
+
+    vref is the buffer output (V_EB2 when not given). comparator_offset is an offset as
+    the offset search finds it at the VEB2 source, in volts; it adds to dV_EB.
+    """
     veb1 = np.asarray(veb1, dtype=float)
     veb2 = np.asarray(veb2, dtype=float)
-    code = sar_code(veb1 - veb2, veb2)
+    vref = veb2 if vref is None else np.asarray(vref, dtype=float)
+    code = sar_code(veb1 - veb2, vref, c_top=C_IN_UNITS, v_os=-np.asarray(comparator_offset))
     return int(code) if code.ndim == 0 else code
 
 
@@ -197,11 +268,13 @@ class Simulator:
         if temperature_c is not None:
             text = re.sub(r"^\.temp\s.*$", f".temp {temperature_c}", text,
                           flags=re.MULTILINE | re.IGNORECASE)
+        # A header of a signoff mismatch sample has mismatch on, so a nominal run turns it off.
         if seed is not None:
             text = re.sub(r"^\.option\s+seed=\S+", f".option seed={seed}", text,
                           flags=re.MULTILINE | re.IGNORECASE)
-            text = re.sub(r"^\.param\s+MC_MM_SWITCH=\S+", ".param MC_MM_SWITCH=1", text,
-                          flags=re.MULTILINE | re.IGNORECASE)
+        text = re.sub(r"^\.param\s+MC_MM_SWITCH=\S+",
+                      f".param MC_MM_SWITCH={0 if seed is None else 1}", text,
+                      flags=re.MULTILINE | re.IGNORECASE)
         if spread is not None:
             text = self.spread_header(text, name, *spread)
         path = self.workdir / f"header_{name}.spice"
@@ -248,14 +321,17 @@ class Simulator:
             raise SimulationError(f"{name}: {error}") from None
 
 
-def core_deck(header, netlist, vdd):
-    """The core with the buffer on its IBUF and V_EB2, both modes at one operating point."""
+def core_deck(header, netlist, vdd, swap=False):
+    """The core with the buffer on its IBUF and V_EB2, both modes at one operating point.
+
+    With swap, the core is read again at SWAP = 1 in the same run, so with the same mismatch.
+    """
     lines = ["* ragtempsense core and buffer at one temperature",
              f".include {header}",
              f".include {netlist}",
              f".include {IPTAT.resolve()}",
              "Vsupply vdd 0 {vdd}",
-             "Xcore vdd 0 veb1 veb2 ibuf ibcmp 0 ragtempsense_core",
+             "Xcore vdd 0 veb1 veb2 ibuf ibcmp swap ragtempsense_core",
              "Xbuffer vdd 0 veb2 vref ibuf lp ragtempsense_buffer",
              "Xcmpbias ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 "
              "pd=8.58 ps=8.58",
@@ -263,6 +339,8 @@ def core_deck(header, netlist, vdd):
              # and not through a kit buffer, whose library triples the time of a run.
              "Vlp lp_source 0 0",
              "Rlp lp_source lp 1k",
+             "Vswap swap_source 0 0",
+             "Rswap swap_source swap 1k",
              # Source stepping finds this operating point in half the time of gmin stepping,
              # within a microvolt of it.
              ".options gminsteps=0",
@@ -275,6 +353,12 @@ def core_deck(header, netlist, vdd):
     lines += echo("veb2", "v(veb2)")
     lines += echo("vref_fast", "v(vref)")
     lines += echo("iptat_ua", "iptat_ua")
+    if swap:
+        lines += [f"alter vswap dc = {vdd!r}", "op", IPTAT_LET]
+        lines += echo("veb1_swap", "v(veb1)")
+        lines += echo("veb2_swap", "v(veb2)")
+        lines += echo("iptat_swap_ua", "iptat_ua")
+        lines += ["alter vswap dc = 0"]
     lines += [f"alter vlp dc = {vdd!r}", "op"]
     lines += echo("vref_lowpower", "v(vref)")
     lines += [".endc", ".end"]
@@ -282,17 +366,23 @@ def core_deck(header, netlist, vdd):
 
 
 CORE_RESULTS = ("veb1", "veb2", "vref_fast", "vref_lowpower", "iptat_ua")
+SWAP_RESULTS = ("veb1_swap", "veb2_swap", "iptat_swap_ua")
 
 
-def run_core(simulator, name, temperatures_c, seed=None, spread=None):
-    """V_EB1, V_EB2, the buffer outputs and I_P, one run a temperature, as arrays."""
+def run_core(simulator, name, temperatures_c, seed=None, spread=None, swap=False):
+    """V_EB1, V_EB2, the buffer outputs and I_P, one run a temperature, as arrays.
+
+    With swap, veb1_swap and veb2_swap hold the same run at SWAP = 1.
+    """
+    names = CORE_RESULTS + (SWAP_RESULTS if swap else ())
     rows = []
     for temperature in temperatures_c:
         run_name = f"{name}_{temperature}c"
         header = simulator.header(run_name, temperature_c=temperature, seed=seed, spread=spread)
-        rows.append(simulator.run(run_name, core_deck(header, simulator.netlist, simulator.vdd),
-                                  CORE_RESULTS))
-    return {key: np.array([row[key] for row in rows]) for key in CORE_RESULTS}
+        rows.append(simulator.run(run_name,
+                                  core_deck(header, simulator.netlist, simulator.vdd, swap),
+                                  names))
+    return {key: np.array([row[key] for row in rows]) for key in names}
 
 
 def core_sweep(header, netlist, workdir, temperatures_c=TEMPERATURES_C, vdd=None):
@@ -408,13 +498,25 @@ def capacitor_deck(header):
 
 # block parameters
 
+# core mismatch curves, three terms each; odd means odd in SWAP
+CURVES = ("dveb_even", "veb2_even", "buffer_fast", "buffer_lowpower", "dveb_odd", "veb2_odd")
+SOURCE_CURVES = {"mirror": ("dveb_odd", "veb2_odd"),
+                 "core": ("dveb_even", "veb2_even"),
+                 "buffer": ("buffer_fast", "buffer_lowpower")}
+SOURCES = ("mirror", "core", "process", "buffer", "comparator", "capacitors")
+
+
+def curve_columns(names):
+    return [3 * CURVES.index(name) + term for name in names for term in range(3)]
+
+
 @dataclass
 class Parameters:
     temperature_c: np.ndarray      # sweep temperatures
     veb1: np.ndarray               # nominal V_EB1 over the sweep
     veb2: np.ndarray               # nominal V_EB2
     buffer_offset: dict            # nominal VREF - V_EB2 by mode, over the sweep
-    core_coefficients: np.ndarray  # samples by 12: dV_EB, V_EB2, buffer fast, buffer low-power
+    core_coefficients: np.ndarray  # samples by 18, the curves of CURVES
     process_coefficients: np.ndarray  # 2 variables by 6: V_EB1 and V_EB2 change at one sigma
     comparator_threshold: np.ndarray  # samples by 2 modes, at TOP
     unit_capacitance: float        # F
@@ -422,6 +524,7 @@ class Parameters:
     top_gain: float                # VEB2 step to TOP, C_in/C_TOP
     preamp_noise: dict             # rms at TOP by mode
     iptat_ua: np.ndarray           # every current read
+    swap_difference: np.ndarray    # samples by mismatch temperature, (dV_EB SWAP 0 - SWAP 1)/2
 
     @property
     def c_top_units(self):
@@ -429,23 +532,61 @@ class Parameters:
 
 
 def mismatch_coefficients(nominal, samples, kelvin):
-    """Per-sample fits of the change from nominal: dV_EB, V_EB2 and both buffer offsets."""
+    """Per-sample fits of the change from nominal, in the order of CURVES."""
     columns = []
-    for key in ("dveb", "veb2", "buffer_fast", "buffer_lowpower"):
+    for key in CURVES:
         columns.append(fit_curve(kelvin, samples[key] - nominal[key]))
     return np.concatenate(columns, axis=-1)
 
 
 def derived(core):
-    return {"dveb": core["veb1"] - core["veb2"], "veb2": core["veb2"],
-            "buffer_fast": core["vref_fast"] - core["veb2"],
-            "buffer_lowpower": core["vref_lowpower"] - core["veb2"]}
+    """Curves of one core run, split into the parts even and odd in SWAP when it has both."""
+    dveb = core["veb1"] - core["veb2"]
+    veb2 = core["veb2"]
+    values = {"buffer_fast": core["vref_fast"] - veb2,
+              "buffer_lowpower": core["vref_lowpower"] - veb2}
+    if "veb1_swap" in core:
+        dveb_swap = core["veb1_swap"] - core["veb2_swap"]
+        values.update(dveb_even=(dveb + dveb_swap) / 2, dveb_odd=(dveb - dveb_swap) / 2,
+                      veb2_even=(veb2 + core["veb2_swap"]) / 2,
+                      veb2_odd=(veb2 - core["veb2_swap"]) / 2)
+    else:
+        values.update(dveb_even=dveb, dveb_odd=np.zeros_like(dveb), veb2_even=veb2,
+                      veb2_odd=np.zeros_like(veb2))
+    return values
 
 
-def measure(simulator, log=print):
+def kit_cells():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    if not path.is_file():
+        raise SimulationError(f"no kit cell library at {path}")
+    return path
+
+
+def comparator_offsets(simulator, seeds, lpmodes=(0, 1)):
+    """Offset at the VEB2 source of each comparator sample, samples by mode, and I_P reads."""
+    cells = kit_cells()
+    offsets = []
+    currents = []
+    for seed in seeds:
+        header = simulator.header(f"comparator_seed{seed}", seed=seed)
+        row = []
+        for lpmode in lpmodes:
+            result = simulator.run(f"comparator_seed{seed}_lp{lpmode}",
+                                   comparator_deck((header, simulator.netlist, cells), lpmode),
+                                   ("offset_v", "keeps", "iptat_ua"))
+            if result["keeps"] in (0, OFFSET_STEPS):
+                raise SimulationError(f"comparator sample {seed}, lpmode {lpmode}: offset "
+                                      f"outside the searched span of {OFFSET_SPAN * 1e3} mV")
+            currents.append(result["iptat_ua"])
+            row.append(result["offset_v"])
+        offsets.append(row)
+    return np.array(offsets), currents
+
+
+def measure(simulator, seeds=Seeds(), log=print):
     """Every block run of the model at the simulator's corner."""
     currents = []
-    vdd = simulator.vdd
 
     # sweep the nominal core
     log(f"model: core sweep, {len(TEMPERATURES_C)} temperatures")
@@ -455,15 +596,17 @@ def measure(simulator, log=print):
     nominal = {key: value[index] for key, value in derived(sweep).items()}
     kelvin = np.array(MISMATCH_TEMPERATURES_C) + KELVIN
 
-    # run the core's mismatch samples
+    # run the core's mismatch samples in both SWAP states
     # A run keeps one draw, and one seed serves all three temperatures of a sample.
-    log(f"model: core mismatch, {len(CORE_SEEDS)} samples at {MISMATCH_TEMPERATURES_C} C")
+    log(f"model: core mismatch, {len(seeds.core)} samples at {MISMATCH_TEMPERATURES_C} C, "
+        "SWAP 0 and 1")
     samples = []
-    for seed in CORE_SEEDS:
-        run = run_core(simulator, f"core_seed{seed}", MISMATCH_TEMPERATURES_C, seed=seed)
-        currents += list(run["iptat_ua"])
+    for seed in seeds.core:
+        run = run_core(simulator, f"core_seed{seed}", MISMATCH_TEMPERATURES_C, seed=seed,
+                       swap=True)
+        currents += list(run["iptat_ua"]) + list(run["iptat_swap_ua"])
         samples.append(derived(run))
-    stacked = {key: np.array([sample[key] for sample in samples]) for key in nominal}
+    stacked = {key: np.array([sample[key] for sample in samples]) for key in CURVES}
     core_coefficients = mismatch_coefficients(nominal, stacked, kelvin)
 
     # move the pnp's process variables by one sigma
@@ -478,33 +621,19 @@ def measure(simulator, log=print):
             fit_curve(kelvin, run["veb2"] - sweep["veb2"][index])]))
 
     # search the comparator offset of each sample in both modes
-    kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
-    if not kit_cells.is_file():
-        raise SimulationError(f"no kit cell library at {kit_cells}")
-    log(f"model: comparator offset, {len(COMPARATOR_SEEDS)} samples in both modes")
-    thresholds = []
-    for seed in COMPARATOR_SEEDS:
-        header = simulator.header(f"comparator_seed{seed}", seed=seed)
-        pair = []
-        for lpmode in (0, 1):
-            result = simulator.run(f"comparator_seed{seed}_lp{lpmode}",
-                                   comparator_deck((header, simulator.netlist, kit_cells), lpmode),
-                                   ("offset_v", "keeps", "iptat_ua"))
-            if result["keeps"] in (0, OFFSET_STEPS):
-                raise SimulationError(f"comparator sample {seed}, lpmode {lpmode}: offset "
-                                      f"outside the searched span of {OFFSET_SPAN * 1e3} mV")
-            currents.append(result["iptat_ua"])
-            pair.append(result["offset_v"])
-        thresholds.append(pair)
+    log(f"model: comparator offset, {len(seeds.comparator)} samples in both modes")
+    offsets, comparator_currents = comparator_offsets(simulator, seeds.comparator)
+    currents += comparator_currents
 
     # noise and the gain to TOP
     log("model: preamp noise and gain to TOP")
     header = simulator.header("noise")
+    cells = kit_cells()
     noise = {}
     gains = []
     for lpmode, mode in ((0, "fast"), (1, "lowpower")):
         result = simulator.run(f"noise_lp{lpmode}",
-                               noise_deck((header, simulator.netlist, kit_cells), lpmode),
+                               noise_deck((header, simulator.netlist, cells), lpmode),
                                ("noise_top_v", "top_gain", "iptat_ua"))
         noise[mode] = result["noise_top_v"]
         gains.append(result["top_gain"])
@@ -513,7 +642,7 @@ def measure(simulator, log=print):
 
     # unit capacitor mismatch
     log(f"model: unit capacitor mismatch, {CAPACITOR_UNITS} units")
-    header = simulator.header("capacitors", seed=CAPACITOR_SEED)
+    header = simulator.header("capacitors", seed=seeds.capacitor)
     names = [f"unit{index}" for index in range(CAPACITOR_UNITS)]
     units = np.array(list(simulator.run("capacitors", capacitor_deck(header), names).values()))
 
@@ -525,51 +654,74 @@ def measure(simulator, log=print):
                        "lowpower": sweep["vref_lowpower"] - sweep["veb2"]},
         core_coefficients=core_coefficients,
         process_coefficients=np.array(process),
-        comparator_threshold=np.array(thresholds) * top_gain,
+        comparator_threshold=offsets * top_gain,
         unit_capacitance=float(units.mean()),
         unit_sigma=float(units.std(ddof=1) / units.mean()),
         top_gain=top_gain,
         preamp_noise=noise,
-        iptat_ua=np.array(currents))
+        iptat_ua=np.array(currents),
+        swap_difference=stacked["dveb_odd"])
 
 
 # chips
 
 @dataclass
 class Chips:
-    dveb: np.ndarray          # chips by temperature
+    dveb: np.ndarray          # SWAP phase by chips by temperature
     veb2: np.ndarray
-    vref: dict                # by mode
+    vref: dict                # by mode, each as dveb
     weights: np.ndarray       # chips by bit
     c_in: np.ndarray
     v_os: dict                # by mode, at TOP, positive lowers the code
 
 
-def draw_chips(parameters, count, rng):
-    """Chips from the fitted spread of the block runs."""
+def draw_normal(covariance, count, rng):
+    """Zero-mean draws with a covariance that may be singular, as few samples give."""
+    if not np.any(covariance):
+        return np.zeros((count, covariance.shape[0]))
+    distribution = scipy.stats.multivariate_normal(np.zeros(covariance.shape[0]), covariance,
+                                                   allow_singular=True)
+    return distribution.rvs(size=count, random_state=rng).reshape(count, -1)
+
+
+def draw_chips(parameters, count, rng, sources=SOURCES):
+    """Chips from the fitted spread of the block runs.
+
+    sources names the spreads drawn. Every other one stays at its nominal or mean value,
+    which keeps the systematic buffer and comparator offsets in every chip.
+    """
+    unknown = set(sources) - set(SOURCES)
+    if unknown:
+        raise ValueError(f"unknown sources {sorted(unknown)}")
     kelvin = parameters.temperature_c + KELVIN
     basis = curve_basis(kelvin)
 
     # mismatch of core and buffer
     # Draw around the nominal sweep, with the covariance of the per-sample fits.
-    covariance = np.cov(parameters.core_coefficients, rowvar=False)
-    core = rng.multivariate_normal(np.zeros(covariance.shape[0]), covariance, size=count,
-                                   method="eigh")
-    dveb_change, veb2_change, buffer_fast, buffer_lowpower = (
-        core[:, 3 * k:3 * k + 3] @ basis.T for k in range(4))
+    core = draw_normal(np.cov(parameters.core_coefficients, rowvar=False), count, rng)
+    chosen = np.zeros(core.shape[1])
+    for source, names in SOURCE_CURVES.items():
+        if source in sources:
+            chosen[curve_columns(names)] = 1.0
+    core = core * chosen
+    curve = {name: core[:, 3 * k:3 * k + 3] @ basis.T for k, name in enumerate(CURVES)}
 
     # process spread, common to both junctions
-    z = rng.standard_normal((count, 2))
+    z = rng.standard_normal((count, 2)) * ("process" in sources)
     veb1_process = z @ (parameters.process_coefficients[:, 0:3] @ basis.T)
     veb2_process = z @ (parameters.process_coefficients[:, 3:6] @ basis.T)
 
-    dveb = parameters.veb1 - parameters.veb2 + dveb_change + veb1_process - veb2_process
-    veb2 = parameters.veb2 + veb2_change + veb2_process
-    vref = {"fast": veb2 + parameters.buffer_offset["fast"] + buffer_fast,
-            "lowpower": veb2 + parameters.buffer_offset["lowpower"] + buffer_lowpower}
+    # both SWAP phases
+    dveb_even = (parameters.veb1 - parameters.veb2 + curve["dveb_even"]
+                 + veb1_process - veb2_process)
+    veb2_even = parameters.veb2 + curve["veb2_even"] + veb2_process
+    dveb = np.stack([dveb_even + curve["dveb_odd"], dveb_even - curve["dveb_odd"]])
+    veb2 = np.stack([veb2_even + curve["veb2_odd"], veb2_even - curve["veb2_odd"]])
+    vref = {"fast": veb2 + parameters.buffer_offset["fast"] + curve["buffer_fast"],
+            "lowpower": veb2 + parameters.buffer_offset["lowpower"] + curve["buffer_lowpower"]}
 
     # unit capacitors, each group the sum of its own units
-    sigma = parameters.unit_sigma
+    sigma = parameters.unit_sigma * ("capacitors" in sources)
 
     def group(units, shape=()):
         units = np.asarray(units, dtype=float)
@@ -584,8 +736,11 @@ def draw_chips(parameters, count, rng):
 
     # comparator thresholds, each chip's two modes paired
     threshold = parameters.comparator_threshold
-    pairs = rng.multivariate_normal(threshold.mean(axis=0), np.cov(threshold, rowvar=False),
-                                    size=count, method="eigh")
+    mean = threshold.mean(axis=0)
+    if "comparator" in sources:
+        pairs = mean + draw_normal(np.cov(threshold, rowvar=False), count, rng)
+    else:
+        pairs = np.tile(mean, (count, 1))
     v_os = {"fast": -pairs[:, 0], "lowpower": -pairs[:, 1]}
     return Chips(dveb, veb2, vref, weights, c_in, v_os)
 
@@ -604,53 +759,148 @@ def noise_sigmas(parameters, mode, temperature_c):
     return frozen, preamp / parameters.top_gain
 
 
-def convert(parameters, chips, mode, temperature_index, conversions, rng):
+def convert(parameters, chips, mode, temperature_index, conversions, rng, phase=0):
     """Codes of every chip at some sweep temperatures, chips by temperature by conversion."""
     index = np.asarray(temperature_index)
     frozen, decision = noise_sigmas(parameters, mode, parameters.temperature_c[index])
-    shape = (chips.dveb.shape[0], index.size, conversions)
+    shape = (chips.c_in.shape[0], index.size, conversions)
     frozen_noise = rng.standard_normal(shape) * frozen[np.newaxis, :, np.newaxis]
     decision_noise = rng.standard_normal(shape + (BITS,)) * decision
-    return sar_code(chips.dveb[:, index, np.newaxis], chips.vref[mode][:, index, np.newaxis],
+    return sar_code(chips.dveb[phase][:, index, np.newaxis],
+                    chips.vref[mode][phase][:, index, np.newaxis],
                     chips.weights[:, np.newaxis, np.newaxis, :],
                     chips.c_in[:, np.newaxis, np.newaxis], parameters.c_top_units,
                     chips.v_os[mode][:, np.newaxis, np.newaxis], frozen_noise, decision_noise)
 
 
-def inaccuracy(parameters, chips=CHIPS, seed=CHIP_SEED):
-    """Errors after the 35 C trim through the back end, both modes.
+# readings through the back end
 
-    Returns the error statistics by mode (mean and sigma over temperature) and the number
-    of chips whose codes the back end refused.
+READINGS = ("fast", "lowpower", "avg4", "dem", "dem_avg2")
+FIGURES = {"fast": "inaccuracy_c", "lowpower": "inaccuracy_lowpower_c",
+           "avg4": "inaccuracy_avg4_c", "dem": "inaccuracy_dem_c",
+           "dem_avg2": "inaccuracy_dem_avg2_c"}
+
+
+def attempt(function, *arguments):
+    """The back end's answer, or None where it refuses the codes."""
+    try:
+        return function(*arguments)
+    except ValueError:
+        return None
+
+
+def read_chips(parameters, chips, rng, temperature_index, readings=READINGS):
+    """Errors of each reading after the chips' own 35 C trims.
+
+    fast and lowpower read one conversion with the fast-mode trim; avg4 reads the mean of
+    four. dem reads one pair with the DEM trim and dem_avg2 the mean of two pairs. Returns
+    errors by reading (chips by temperature, NaN where the back end refused a chip) and
+    the count of refused chips by reading.
     """
+    count = chips.c_in.shape[0]
+    index = np.asarray(temperature_index)
+    temperatures = parameters.temperature_c[index]
+    trim_index = [list(parameters.temperature_c).index(TRIM_TEMPERATURE_C)]
+
+    # trim every chip at 35 C, with and without DEM
+    codes = convert(parameters, chips, "fast", trim_index, TRIM_CONVERSIONS, rng)[:, 0, :]
+    deltas = [attempt(backend.trim, codes[chip]) for chip in range(count)]
+    session = np.concatenate(
+        [convert(parameters, chips, "fast", trim_index, PAIR_TRIM_CONVERSIONS, rng,
+                 phase)[:, 0, :] for phase in (0, 1)], axis=1)
+    phases = [0] * PAIR_TRIM_CONVERSIONS + [1] * PAIR_TRIM_CONVERSIONS
+    pair_deltas = [attempt(backend.trim_pairs, session[chip], phases) for chip in range(count)]
+    dem_deltas = [None if pair is None else pair[0] for pair in pair_deltas]
+
+    # convert at every temperature
+    def codes_of(mode, conversions, phase=0):
+        return convert(parameters, chips, mode, index, conversions, rng, phase)
+
+    errors = {}
+    refused = {}
+    for reading in readings:
+        if reading in ("fast", "lowpower"):
+            single = codes_of(reading, 1)[:, :, 0]
+            read = [attempt(backend.temperature, single[chip], deltas[chip])
+                    if deltas[chip] is not None else None for chip in range(count)]
+        elif reading == "avg4":
+            four = codes_of("fast", 4)
+            read = [None if deltas[chip] is None else
+                    [attempt(backend.temperature_mean, four[chip, t], deltas[chip])
+                     for t in range(index.size)] for chip in range(count)]
+        elif reading == "dem":
+            first = codes_of("fast", 1, 0)[:, :, 0]
+            second = codes_of("fast", 1, 1)[:, :, 0]
+            read = [None if dem_deltas[chip] is None else
+                    attempt(backend.temperature_pair, first[chip], second[chip],
+                            dem_deltas[chip], (0, 1)) for chip in range(count)]
+        elif reading == "dem_avg2":
+            pairs = np.concatenate([codes_of("fast", 2, 0), codes_of("fast", 2, 1)], axis=2)
+            read = [None if dem_deltas[chip] is None else
+                    [attempt(backend.temperature_pairs_mean, pairs[chip, t], [0, 0, 1, 1],
+                             dem_deltas[chip]) for t in range(index.size)]
+                    for chip in range(count)]
+        else:
+            raise ValueError(f"unknown reading {reading}")
+        table = np.full((count, index.size), np.nan)
+        refused[reading] = 0
+        for chip, value in enumerate(read):
+            if value is None or (isinstance(value, list) and None in value):
+                refused[reading] += 1
+                continue
+            table[chip] = np.asarray(value, dtype=float) - temperatures
+        errors[reading] = table
+    return errors, refused
+
+
+def inaccuracy(parameters, chips=CHIPS, seed=CHIP_SEED, readings=READINGS):
+    """Errors at every sweep temperature after the 35 C trims, and refusals, by reading."""
     rng = np.random.default_rng(seed)
     population = draw_chips(parameters, chips, rng)
-    temperatures = list(parameters.temperature_c)
-    trim_index = temperatures.index(TRIM_TEMPERATURE_C)
-    all_index = np.arange(len(temperatures))
+    return read_chips(parameters, population, rng, np.arange(len(parameters.temperature_c)),
+                      readings)
 
-    trim_codes = convert(parameters, population, "fast", [trim_index], TRIM_CONVERSIONS, rng)
-    results = {}
-    refused = 0
-    deltas = []
-    for chip in range(chips):
-        try:
-            deltas.append(backend.trim(trim_codes[chip, 0, :]))
-        except ValueError:
-            deltas.append(None)
-            refused += 1
-    for mode in ("fast", "lowpower"):
-        codes = convert(parameters, population, mode, all_index, 1, rng)[:, :, 0]
-        errors = np.full(codes.shape, np.nan)
-        for chip, delta in enumerate(deltas):
-            if delta is None:
-                continue
-            try:
-                errors[chip] = backend.temperature(codes[chip], delta) - parameters.temperature_c
-            except ValueError:
-                refused += 1
-        results[mode] = errors
-    return results, refused
+
+def backend_curve(parameters, temperature_index):
+    """Error of a perfect nominal chip, its exact ratio read through the back end's curves."""
+    offset = parameters.comparator_threshold[:, 0].mean() / parameters.top_gain
+    vref = parameters.veb2 + parameters.buffer_offset["fast"]
+    ratio = backend.FULL_SCALE * (parameters.veb1 - parameters.veb2 + offset) / vref
+    trim_index = list(parameters.temperature_c).index(TRIM_TEMPERATURE_C)
+    delta = backend.trim_from_ratio(ratio[trim_index])
+    index = np.asarray(temperature_index)
+    return backend.temperature_from_ratio(ratio[index], delta) - parameters.temperature_c[index]
+
+
+BUDGET_SOURCES = SOURCES + ("noise",)
+
+
+def budget(parameters, chips=CHIPS, seed=CHIP_SEED, temperatures_c=BUDGET_TEMPERATURES_C):
+    """Rows (source, temperature, reading, mean, sigma, |mean| + 3 sigma) of the error budget.
+
+    Each source is drawn alone on top of the noise and quantisation of every reading, and
+    the source noise has those alone. backend is the error of a perfect nominal chip.
+    """
+    index = [list(parameters.temperature_c).index(t) for t in temperatures_c]
+    rows = []
+    for source in BUDGET_SOURCES:
+        rng = np.random.default_rng(seed)
+        population = draw_chips(parameters, chips, rng, () if source == "noise" else (source,))
+        errors, refused = read_chips(parameters, population, rng, index, ("fast", "dem"))
+        for reading in ("fast", "dem"):
+            # A source whose chips the back end refuses gets the failed figure.
+            if refused[reading]:
+                mean = sigma = np.full(len(index), np.nan)
+                spread = np.full(len(index), FAILED_FIGURE)
+            else:
+                mean, sigma, spread = statistics(errors[reading])
+            for k, temperature in enumerate(temperatures_c):
+                rows.append((source, temperature, reading, mean[k], sigma[k], spread[k]))
+    curve = backend_curve(parameters, index)
+    for reading in ("fast", "dem"):
+        for k, temperature in enumerate(temperatures_c):
+            rows.append(("backend", temperature, reading, curve[k], 0.0, abs(curve[k])))
+    return rows
 
 
 def bias_in_window(currents):
@@ -668,6 +918,12 @@ def statistics(errors):
     return mean, sigma, np.abs(mean) + 3 * sigma
 
 
+def mirror_swap(parameters):
+    """Sigma over the samples of (dV_EB at SWAP 0 - at SWAP 1)/2 at 35 C, in volts."""
+    column = MISMATCH_TEMPERATURES_C.index(TRIM_TEMPERATURE_C)
+    return float(parameters.swap_difference[:, column].std(ddof=1))
+
+
 # bench
 
 def write_sweep(path, parameters, corner):
@@ -682,16 +938,41 @@ def write_sweep(path, parameters, corner):
             writer.writerow([f"{row[0]:g}"] + [f"{value:.9f}" for value in row[1:]])
 
 
-def write_inaccuracy(path, parameters, results, corner):
-    fast_mean, fast_sigma, _ = statistics(results["fast"])
-    low_mean, low_sigma, _ = statistics(results["lowpower"])
+def write_inaccuracy(path, parameters, results, corner, seeds):
+    columns = [statistics(results[reading])[:2] for reading in READINGS]
     with open(path, "w", newline="") as handle:
-        handle.write(f"# error after the 35 C trim, {CHIPS} model chips, corner {corner}\n")
+        handle.write(f"# error after the 35 C trim, {CHIPS} model chips, corner {corner}, "
+                     f"{seeds.describe()}\n")
         writer = csv.writer(handle)
-        writer.writerow(["temperature_c", "mean_fast_c", "sigma_fast_c",
-                         "mean_lowpower_c", "sigma_lowpower_c"])
-        for row in zip(parameters.temperature_c, fast_mean, fast_sigma, low_mean, low_sigma):
-            writer.writerow([f"{row[0]:g}"] + [f"{value:.4f}" for value in row[1:]])
+        writer.writerow(["temperature_c"] + [f"{kind}_{reading}_c" for reading in READINGS
+                                             for kind in ("mean", "sigma")])
+        for number, temperature in enumerate(parameters.temperature_c):
+            values = [value[number] for mean, sigma in columns for value in (mean, sigma)]
+            writer.writerow([f"{temperature:g}"] + [f"{value:.4f}" for value in values])
+
+
+def excess_sigma(rows):
+    """Each row's sigma beyond that of noise and quantisation alone, in quadrature."""
+    noise = {(row[1], row[2]): row[4] for row in rows if row[0] == "noise"}
+    excess = []
+    for source, temperature, reading, mean, sigma, spread in rows:
+        base = 0.0 if source == "backend" else noise[(temperature, reading)]
+        excess.append(math.sqrt(max(sigma ** 2 - base ** 2, 0.0)))
+    return excess
+
+
+def write_budget(path, rows, corner, seeds):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# error budget, {CHIPS} model chips a source, corner {corner}, "
+                     f"{seeds.describe()}; spread is |mean| + 3 sigma, excess sigma is "
+                     "sigma beyond noise alone, in quadrature\n")
+        writer = csv.writer(handle)
+        writer.writerow(["source", "temperature_c", "reading", "mean_c", "sigma_c", "spread_c",
+                         "excess_sigma_c"])
+        for row, excess in zip(rows, excess_sigma(rows)):
+            source, temperature, reading, mean, sigma, spread = row
+            writer.writerow([source, f"{temperature:g}", reading, f"{mean:.4f}", f"{sigma:.4f}",
+                             f"{spread:.4f}", f"{excess:.4f}"])
 
 
 def report(parameters, log=print):
@@ -704,7 +985,7 @@ def report(parameters, log=print):
         log(f"buffer_offset_{mode}_nominal_uv = {1e6 * offset.mean():.2f}")
     kelvin = np.array(MISMATCH_TEMPERATURES_C) + KELVIN
     basis = curve_basis(kelvin)
-    for k, name in enumerate(("dveb", "veb2", "buffer_offset_fast", "buffer_offset_lowpower")):
+    for k, name in enumerate(CURVES):
         values = parameters.core_coefficients[:, 3 * k:3 * k + 3] @ basis.T
         for t, sigma in zip(MISMATCH_TEMPERATURES_C, values.std(axis=0, ddof=1)):
             log(f"{name}_mismatch_{t}c_sigma_uv = {1e6 * sigma:.2f}")
@@ -728,15 +1009,26 @@ def report(parameters, log=print):
         frozen, decision = noise_sigmas(parameters, mode, 35.0)
         log(f"frozen_noise_{mode}_35c_uv = {1e6 * frozen:.2f}")
         log(f"decision_noise_{mode}_uv = {1e6 * decision:.2f}")
+    for t, sigma in zip(MISMATCH_TEMPERATURES_C,
+                        parameters.swap_difference.std(axis=0, ddof=1)):
+        log(f"swap_difference_{t}c_sigma_uv = {1e6 * sigma:.2f}")
+
+
+def fail_figures(reason):
+    print(f"model: {reason}")
+    for name in ("mirror_swap_uv",) + tuple(FIGURES.values()):
+        print(f"{name} = {FAILED_FIGURE}")
 
 
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        seeds = Seeds(seed_offset())
+        print(f"model: {seeds.describe()}")
         simulator = Simulator(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                               workdir, os.environ["SIGNOFF_VDD"])
-        parameters = measure(simulator)
+        parameters = measure(simulator, seeds)
     except KeyError as error:
         print(f"model: {error.args[0]} is not set")
         return 1
@@ -744,6 +1036,8 @@ def main():
         print(f"model: {error}")
         return 1
     print(f"model: {simulator.runs} ngspice runs at corner {corner}")
+    print(f"model: chips fitted to {len(seeds.core)} core and {len(seeds.comparator)} "
+          "comparator samples")
     write_sweep(workdir / "core_sweep.csv", parameters, corner)
 
     # judge the bias before the chips
@@ -752,25 +1046,34 @@ def main():
     print(f"iptat_max_ua = {high:.4f}")
     report(parameters)
     if not bias_in_window(parameters.iptat_ua):
-        print("model: PTAT current outside 0.5 to 2 uA")
-        print(f"inaccuracy_c = {FAILED_FIGURE}")
-        print(f"inaccuracy_lowpower_c = {FAILED_FIGURE}")
+        fail_figures("PTAT current outside 0.5 to 2 uA")
         return 0
+    print(f"mirror_swap_uv = {1e6 * mirror_swap(parameters):.2f}")
 
     # trim and read every chip
-    print(f"model: {CHIPS} chips, trimmed from {TRIM_CONVERSIONS} conversions at 35 C")
-    results, refused = inaccuracy(parameters)
-    write_inaccuracy(workdir / "inaccuracy.csv", parameters, results, corner)
-    for mode, name in (("fast", "inaccuracy_c"), ("lowpower", "inaccuracy_lowpower_c")):
-        if refused:
-            print(f"model: the back end refused the codes of {refused} chips")
+    print(f"model: {CHIPS} chips, trimmed from {TRIM_CONVERSIONS} conversions at 35 C, "
+          f"and from {PAIR_TRIM_CONVERSIONS} of each phase for DEM")
+    results, refused = inaccuracy(parameters, seed=seeds.chip)
+    write_inaccuracy(workdir / "inaccuracy.csv", parameters, results, corner, seeds)
+    for reading in READINGS:
+        name = FIGURES[reading]
+        if refused[reading]:
+            print(f"model: the back end refused the codes of {refused[reading]} chips, {reading}")
             print(f"{name} = {FAILED_FIGURE}")
             continue
-        mean, sigma, spread = statistics(results[mode])
+        mean, sigma, spread = statistics(results[reading])
         worst = int(np.argmax(spread))
-        print(f"model: {mode} mode worst at {parameters.temperature_c[worst]:.0f} C, "
+        print(f"model: {reading} worst at {parameters.temperature_c[worst]:.0f} C, "
               f"mean {mean[worst]:+.3f} C, sigma {sigma[worst]:.3f} C")
         print(f"{name} = {spread[worst]:.4f}")
+
+    # draw one source at a time
+    print(f"model: error budget, {CHIPS} chips a source, |mean| + 3 sigma in C")
+    rows = budget(parameters, seed=seeds.chip)
+    write_budget(workdir / "budget.csv", rows, corner, seeds)
+    for source, temperature, reading, mean, sigma, spread in rows:
+        suffix = "_dem" if reading == "dem" else ""
+        print(f"budget_{source}_{temperature:g}c{suffix}_c = {spread:.4f}")
     return 0
 
 

@@ -3,6 +3,8 @@
 import shutil
 from pathlib import Path
 
+import math
+
 import pytest
 
 from ragtempsense import agreement, backend, readout
@@ -82,3 +84,38 @@ def test_run_without_a_code_fails(tmp_path):
     (spec / "conversion" / "tt_lpmode_0_temp_100" / "run.log").write_text("ideal_code = 840.07\n")
     with pytest.raises(ValueError, match="no code"):
         readout.conversion_points(spec)
+
+
+# the nominal core at tt and 0 C, typed in from the model's core sweep
+VEB1 = 0.745450
+VEB2 = 0.695927
+
+
+def test_model_chip_converts_against_the_buffer_output():
+    print("agreement: a buffer 3 mV high moves the code by the denominator alone")
+    assert agreement.model_code(VEB1, VEB2, VEB2, [0.0]) == 437
+    vref = VEB2 + 3e-3
+    expected = math.floor(6144 * (VEB1 - VEB2) / vref)
+    assert expected == 435
+    assert agreement.model_code(VEB1, VEB2, vref, [0.0]) == expected
+
+    # an offset that leaked into the numerator would read about 9.6 LSB per mV
+    leaked = math.floor(6144 * (VEB1 - VEB2 + 3e-3) / vref)
+    assert leaked - expected > 20
+
+
+def test_model_chip_takes_the_mean_comparator_offset():
+    print("agreement: the mean of unequal offsets, in both orders")
+    vref = VEB2 + 2e-3
+    for offsets in ([100e-6, 300e-6], [300e-6, 100e-6], [200e-6] * 3):
+        expected = math.floor(6144 * (VEB1 - VEB2 + 200e-6) / vref)
+        assert expected == 437
+        assert agreement.model_code(VEB1, VEB2, vref, offsets) == expected
+    assert agreement.model_code(VEB1, VEB2, vref, [-200e-6, -200e-6]) == 434
+
+
+@pytest.mark.parametrize("offsets, message", [([], "no comparator"),
+                                              ([1e-4, float("nan")], "not a number")])
+def test_model_chip_needs_comparator_samples(offsets, message):
+    with pytest.raises(ValueError, match=message):
+        agreement.model_code(VEB1, VEB2, VEB2, offsets)

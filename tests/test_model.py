@@ -158,31 +158,33 @@ def ideal_parameters(ratio=8):
     veb2 = backend.veb2(kelvin)
     dveb = backend.dveb(kelvin) * np.log(ratio) / np.log(8)
     zero = np.zeros(len(celsius))
-    samples = np.zeros((30, 12))
+    samples = np.zeros((30, 18))
     return model.Parameters(
         temperature_c=celsius, veb1=veb2 + dveb, veb2=veb2,
         buffer_offset={"fast": zero, "lowpower": zero},
         core_coefficients=samples, process_coefficients=np.zeros((2, 6)),
         comparator_threshold=np.zeros((10, 2)), unit_capacitance=1.0, unit_sigma=0.0,
         top_gain=0.8, preamp_noise={"fast": 0.0, "lowpower": 0.0},
-        iptat_ua=np.ones(3))
+        iptat_ua=np.ones(3), swap_difference=np.zeros((30, 3)))
 
 
 def test_ideal_chips_read_within_one_lsb():
     print("model: ideal chips through the back end")
     results, refused = model.inaccuracy(ideal_parameters(), chips=20)
-    assert refused == 0
-    for mode in ("fast", "lowpower"):
-        _, _, spread = model.statistics(results[mode])
+    assert set(refused) == set(model.READINGS)
+    assert not any(refused.values())
+    for reading in model.READINGS:
+        _, _, spread = model.statistics(results[reading])
         assert spread.max() < 0.4
 
 
 def test_one_against_seven_misses_the_limit():
     print("model: a core of one against seven through the back end")
     results, refused = model.inaccuracy(ideal_parameters(ratio=7), chips=20)
-    assert refused == 0
-    _, _, spread = model.statistics(results["fast"])
-    assert spread.max() > 2.5
+
+    # its trim is about 40 mV, beyond what the back end accepts, so every chip is refused
+    assert refused == {reading: 20 for reading in model.READINGS}
+    assert np.all(np.isnan(results["fast"]))
 
 
 def test_spread_of_the_blocks_widens_the_error():
@@ -201,3 +203,140 @@ def test_spread_of_the_blocks_widens_the_error():
                                             ([1.0, np.nan], False), ([], False)])
 def test_bias_window(currents, good):
     assert model.bias_in_window(currents) is good
+
+
+# seeds
+
+def test_seed_offset_comes_from_signoff():
+    print("model: SIGNOFF_SEED sets the draw")
+    assert model.seed_offset({"SIGNOFF_SEED": ""}) == 0
+    assert model.seed_offset({"SIGNOFF_SEED": "110001"}) == 110001
+    assert model.seed_offset({"SIGNOFF_SEED": " 7 "}) == 7
+    with pytest.raises(ValueError, match="not set"):
+        model.seed_offset({})
+    with pytest.raises(ValueError, match="not an integer"):
+        model.seed_offset({"SIGNOFF_SEED": "11x"})
+    with pytest.raises(ValueError, match="negative"):
+        model.seed_offset({"SIGNOFF_SEED": "-3"})
+
+
+def test_draws_share_no_seed():
+    print("model: two draws share no sample")
+    first, second = model.Seeds(0), model.Seeds(1)
+    assert first.core == tuple(range(101, 131))
+    assert first.comparator == tuple(range(201, 211))
+    assert (first.capacitor, first.chip) == (301, 401)
+    assert not set(first.core + first.comparator) & set(second.core + second.comparator)
+    assert second.chip != first.chip and second.capacitor != first.capacitor
+    large = model.Seeds(110002)
+    assert max(large.core + large.comparator) < 2 ** 31 - 1
+    assert not set(large.core) & set(model.Seeds(110001).core)
+    assert "seed offset 110002" in large.describe()
+
+
+def test_nominal_header_turns_mismatch_off(tmp_path):
+    print("model: a sample's header runs the nominal core without mismatch")
+    path = tmp_path / "header.spice"
+    path.write_text("* sample\n.param MC_MM_SWITCH=1\n.option seed=110001\n.temp 27\n")
+    simulator = model.Simulator(path, path, tmp_path, 1.8)
+    nominal = simulator.header("nominal").read_text()
+    assert ".param MC_MM_SWITCH=0" in nominal
+    sample = simulator.header("sample", temperature_c=100, seed=1234).read_text()
+    assert ".param MC_MM_SWITCH=1" in sample and ".option seed=1234" in sample
+    assert ".temp 100" in sample
+
+
+# DEM
+
+def test_core_deck_reads_both_swap_states():
+    deck = model.core_deck("/run/header.spice", "/run/cells.spice", 1.8, swap=True)
+    lines = deck.splitlines()
+    assert "Xcore vdd 0 veb1 veb2 ibuf ibcmp swap ragtempsense_core" in lines
+    assert lines.index("alter vswap dc = 1.8") < lines.index("print result_veb1_swap")
+    assert lines.index("alter vswap dc = 0") < lines.index("alter vlp dc = 1.8")
+    plain = model.core_deck("/run/header.spice", "/run/cells.spice", 1.8)
+    assert "alter vswap" not in plain and "Vswap swap_source 0 0" in plain
+
+
+def test_swap_runs_split_into_even_and_odd_parts():
+    print("model: a run at both SWAP states splits into even and odd parts")
+    run = {"veb1": np.array([0.7456, 0.6800]), "veb2": np.array([0.6960, 0.6240]),
+           "vref_fast": np.array([0.6959, 0.6239]), "vref_lowpower": np.array([0.6958, 0.6238]),
+           "veb1_swap": np.array([0.7455, 0.6799]), "veb2_swap": np.array([0.6961, 0.6240])}
+    parts = model.derived(run)
+    dveb = np.array([0.0496, 0.0560])
+    dveb_swap = np.array([0.0494, 0.0559])
+    assert parts["dveb_odd"] == pytest.approx((dveb - dveb_swap) / 2, abs=1e-12)
+    assert parts["dveb_even"] == pytest.approx((dveb + dveb_swap) / 2, abs=1e-12)
+    assert parts["veb2_odd"] == pytest.approx([-0.00005, 0.0], abs=1e-12)
+    assert parts["buffer_fast"] == pytest.approx([-1e-4, -1e-4], abs=1e-12)
+    del run["veb1_swap"], run["veb2_swap"]
+    assert not np.any(model.derived(run)["dveb_odd"])
+
+
+def test_mirror_swap_is_sigma_at_35c():
+    parameters = ideal_parameters()
+    swap = np.zeros((30, 3))
+    swap[:, 1] = np.resize([50e-6, -50e-6], 30)
+    swap[:, 0] = np.resize([500e-6, -500e-6], 30)
+    parameters.swap_difference = swap
+    assert model.mirror_swap(parameters) == pytest.approx(50e-6 * np.sqrt(30 / 29), rel=1e-9)
+
+
+def mirror_parameters(size):
+    """Ideal chips with a mirror term alone, (kT/q)*epsilon with epsilon of sigma size."""
+    parameters = ideal_parameters()
+    rng = np.random.default_rng(5)
+    epsilon = rng.standard_normal(30) * size
+    kelvin = np.array(model.MISMATCH_TEMPERATURES_C) + model.KELVIN
+    odd = np.outer(epsilon, model.BOLTZMANN * kelvin / 1.602176634e-19)
+    column = model.curve_columns(["dveb_odd"])
+    parameters.core_coefficients[:, column] = model.fit_curve(kelvin, odd)
+    parameters.swap_difference = odd
+    return parameters
+
+
+def test_chips_of_a_mirror_term_cancel_in_pairs():
+    print("model: the two phases of a chip average to its nominal dV_EB")
+    parameters = mirror_parameters(0.01)
+    chips = model.draw_chips(parameters, 50, np.random.default_rng(2), ("mirror",))
+    nominal = parameters.veb1 - parameters.veb2
+    assert chips.dveb.shape == (2, 50, 21)
+    assert np.abs(chips.dveb[0] - nominal).max() > 100e-6
+    assert (chips.dveb[0] + chips.dveb[1]) / 2 == pytest.approx(np.tile(nominal, (50, 1)),
+                                                                 abs=1e-12)
+    still = model.draw_chips(parameters, 50, np.random.default_rng(2), ("core", "buffer"))
+    assert np.abs(still.dveb[0] - nominal).max() < 1e-12
+
+
+def test_dem_reading_removes_a_large_mirror_term():
+    print("model: a 2.5 % mirror term fails single reads and passes DEM pairs")
+    results, refused = model.inaccuracy(mirror_parameters(0.025), chips=200,
+                                        readings=("fast", "dem", "dem_avg2"))
+    assert not any(refused.values())
+    single = model.statistics(results["fast"])[2].max()
+    pair = model.statistics(results["dem"])[2].max()
+    assert single > 1.0
+    assert pair < 0.4
+    assert model.statistics(results["dem_avg2"])[2].max() < 0.4
+
+
+def test_budget_names_every_source_once():
+    print("model: the budget of ideal chips with one comparator spread")
+    parameters = ideal_parameters()
+    parameters.comparator_threshold = np.random.default_rng(1).normal(0.0, 0.3e-3, (10, 2))
+    rows = model.budget(parameters, chips=100)
+    keys = [(row[0], row[1], row[2]) for row in rows]
+    assert len(keys) == len(set(keys)) == 8 * 2 * 2
+    spread = {key: row[5] for key, row in zip(keys, rows)}
+    assert spread[("comparator", 100, "fast")] > 2 * spread[("noise", 100, "fast")]
+    assert spread[("mirror", 100, "fast")] < 0.4
+    assert spread[("backend", 0, "fast")] < 0.05
+    with pytest.raises(ValueError, match="unknown sources"):
+        model.draw_chips(parameters, 2, np.random.default_rng(1), ("pnp",))
+
+
+def test_excess_sigma_is_taken_in_quadrature():
+    rows = [("noise", 0, "fast", 0.0, 0.3, 0.9), ("mirror", 0, "fast", 0.0, 0.5, 1.5),
+            ("core", 0, "fast", 0.0, 0.2, 0.6), ("backend", 0, "fast", 0.04, 0.0, 0.04)]
+    assert model.excess_sigma(rows) == pytest.approx([0.0, 0.4, 0.0, 0.0])
