@@ -31,6 +31,52 @@ def inaccuracy_rows(spec):
     return tables
 
 
+def budget_rows(spec):
+    """Error budget rows of the model for each corner."""
+    tables = {}
+    for path in sorted((spec / "model").glob("*/budget.csv")):
+        with path.open() as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+        rows = list(csv.DictReader(lines))
+        if not rows:
+            raise ValueError(f"{path} has no rows")
+        try:
+            for row in rows:
+                row["temperature_c"] = float(row["temperature_c"])
+                row["spread_c"] = float(row["spread_c"])
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"{path}: unreadable budget ({error})") from None
+        tables[path.parent.name] = rows
+    if not tables:
+        raise FileNotFoundError(f"no model budget under {spec}")
+    return tables
+
+
+def plot_budget(rows, corner, out):
+    sources = list(dict.fromkeys(row["source"] for row in rows))
+    series = sorted({(row["temperature_c"], row["reading"]) for row in rows},
+                    key=lambda item: (item[0], item[1] != "fast"))
+    spread = {(row["source"], row["temperature_c"], row["reading"]): row["spread_c"]
+              for row in rows}
+    figure, axis = plt.subplots(figsize=(SIZE[0] * 1.6, SIZE[1]))
+    width = 0.8 / len(series)
+    for number, (temperature, reading) in enumerate(series):
+        label = f"{temperature:g} C, {'DEM pair' if reading == 'dem' else 'one conversion'}"
+        axis.bar([k + (number - (len(series) - 1) / 2) * width for k in range(len(sources))],
+                 [spread[(source, temperature, reading)] for source in sources], width,
+                 label=label)
+    axis.set_xticks(range(len(sources)))
+    axis.set_xticklabels(sources, fontsize=8)
+    axis.set_ylabel("|mean| + 3 sigma (C)")
+    axis.set_title(f"Error budget at {corner}, each source with noise and quantisation",
+                   fontsize=9)
+    axis.grid(True, axis="y", alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
 def plot_codes(points, out):
     figure, (codes, errors) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1]))
     series = sorted({(corner, mode) for corner, mode, *_ in points})
@@ -93,7 +139,14 @@ def main():
     tables = inaccuracy_rows(spec)
     print(f"plots: model results at {', '.join(tables)}")
     plot_inaccuracy(tables, out / "datasheet_inaccuracy.png")
-    print(f"plots: wrote {out / 'datasheet_code.png'} and {out / 'datasheet_inaccuracy.png'}")
+
+    # error budget at the typical corner
+    budgets = budget_rows(spec)
+    corner = "tt" if "tt" in budgets else sorted(budgets)[0]
+    print(f"plots: error budget at {corner}")
+    plot_budget(budgets[corner], corner, out / "datasheet_budget.png")
+    print(f"plots: wrote {out / 'datasheet_code.png'}, {out / 'datasheet_inaccuracy.png'} "
+          f"and {out / 'datasheet_budget.png'}")
     return 0
 
 

@@ -1,7 +1,8 @@
 # Block runs of the model
 
-The model bench (`python3 -m ragtempsense.model`) takes its parameters from about 140 ngspice
-runs at its corner. Each problem below was met while building it, with its cause and the fix.
+The model bench (`python3 -m ragtempsense.model`) takes its parameters from 140 ngspice runs at
+its corner. The chip population is fitted to 30 core and 10 comparator mismatch samples, and 1000
+chips are drawn from it. Each problem below was met while building it, with its cause and the fix.
 
 ## Six digits from echo
 
@@ -51,25 +52,104 @@ In plain ngspice, without the start-up file that `signoff` writes (`set ngbehavi
 mismatch sample. With that start-up file the two agree within 1 uV. The model runs one operating
 point for every temperature with its own `.temp`, which does not depend on the start-up file.
 
+## Both SWAP states in one run
+
+Each core mismatch sample is read at SWAP = 0 and again at SWAP = 1 in the same ngspice run
+(`alter vswap` between two operating points), so both states carry exactly the same mismatch. The
+sample's ΔV_EB and V_EB2 are then split into a part even in SWAP, which stays in a DEM pair, and a
+part odd in SWAP, which a pair cancels. The odd part of ΔV_EB is the mirror term. Its sigma at
+35 C is printed as `mirror_swap_uv`. The buffer offset is read at SWAP = 0 only.
+
+## Seeds and another draw
+
+Every seed of the model is offset by `SIGNOFF_SEED`, and the model prints the seeds it used. The
+seeds of one draw lie 1000 apart from those of the next, so two draws never share a sample. The
+model stops with an error when the variable is missing.
+
+Note that `signoff` fills `SIGNOFF_SEED` only on a mismatch sample of a row. The inaccuracy row
+has no samples, so a plain run gets an empty value (the model's draw 0), and
+`signoff sim ... model --seed 11` alone gives exactly the figures of the plain run. To get other
+draws, you add `--samples 2`, which runs the plain draw and two more with `SIGNOFF_SEED` set to
+110001 and 110002. That costs three model runs a corner.
+
+## The one-against-seven fault and the trim limit
+
+The back end now refuses a trim beyond ±20 mV. A core of one emitter against seven reads about
+6 % low, which needs a trim of about 40 mV, so every chip of such a core is refused and the model
+prints 999 for its inaccuracy figures (tests/test_model.py shows this on ideal chips). The planted
+fault used to fail the inaccuracy row with 3.5 to 3.8 C. It has not been rerun since, because the
+drawn core, which it patches, does not have the SWAP port yet.
+
 ## Results
 
-Each row comes from one run of `signoff sim signoff/ragtempsense.toml model --corner C -j 1`, on
-the extracted core with the other blocks as schematics. The tt run was made by
-`make backend-constants` at commit a9a9d22, the other two at commit 4e2fcae, whose code is the
-same. The error is worst at 100 C at every corner. CPU time is user plus system time of the
-whole `signoff sim` command.
+The rows below come from one command at commit 4d09d11, on the schematic core, because the
+drawn core does not have its SWAP switches yet:
 
-| Corner | inaccuracy_c | inaccuracy_lowpower_c | Mean error at 100 C, fast | Comparator offset sigma, fast and low-power | CPU time |
-|---|---|---|---|---|---|
-| tt | 1.146 C | 1.231 C | +0.33 C | 27.4 and 23.4 uV | 248 s |
-| ss_cold | 1.067 C | 1.120 C | +0.26 C | 31.2 and 26.8 uV | 249 s |
-| ff_hot | 1.322 C | 1.310 C | +0.42 C | 28.8 and 24.5 uV | 239 s |
+    signoff sim signoff/ragtempsense.toml model --corner tt,ss_cold,ff_hot --schematic --samples 2 --seed 11 -j 2
 
-Most of the mean error comes from the back end's purely PTAT ΔV_EB. Fitted to the tt sweep, it
-misses the core's ΔV_EB by up to 71 uV, while a constant and a PTAT term would miss it by 10 uV.
-The exact ratio of that sweep, trimmed at 35 C and read through the back end's curves without
-quantisation, is off by -0.12 C at 0 C and +0.25 C at 100 C (a scratch calculation from the tt
-run's core_sweep.csv).
+Draw 0 is the plain run that CI makes. The other two draws change every seed of the model. All
+figures are |mean| + 3 sigma over 0 to 100 C in C, except `mirror_swap_uv`.
+
+| Corner | Draw | inaccuracy_c | inaccuracy_lowpower_c | inaccuracy_avg4_c | inaccuracy_dem_c | inaccuracy_dem_avg2_c | mirror_swap_uv |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.823 | 0.888 | 0.714 | 0.786 | 0.733 | 47.3 |
+| tt | 110001 | 0.857 | 0.909 | 0.762 | 0.745 | 0.715 | 59.9 |
+| tt | 110002 | 0.762 | 0.779 | 0.623 | 0.656 | 0.619 | 58.0 |
+| ss_cold | 0 | 0.812 | 0.828 | 0.725 | 0.781 | 0.747 | 48.3 |
+| ss_cold | 110001 | 0.867 | 0.891 | 0.781 | 0.760 | 0.742 | 61.1 |
+| ss_cold | 110002 | 0.751 | 0.805 | 0.581 | 0.622 | 0.566 | 59.2 |
+| ff_hot | 0 | 0.917 | 0.959 | 0.811 | 0.879 | 0.828 | 46.1 |
+| ff_hot | 110001 | 0.975 | 0.989 | 0.851 | 0.858 | 0.818 | 58.3 |
+| ff_hot | 110002 | 0.835 | 0.868 | 0.701 | 0.758 | 0.709 | 56.5 |
+
+The figure moves by up to 15 % between draws of one corner. At the first release the model gave
+1.146 C at tt on the extracted core, with a mean error of +0.33 C at 100 C. Most of the drop comes
+from the back end, which now reads code + 1/2 and fits ΔV_EB with a constant and a PTAT term. The
+back end's own error at 100 C (a nominal chip's exact ratio read through its curves) was +0.25 C
+on the extracted tt sweep of the first release and is +0.04 C now, and the mean error of the
+population at 100 C is now +0.04 C. DEM pairs gain only a few hundredths of a degree on
+draw 0, because the 35 C trim already removes most of the mirror term.
+
+The back end constants were fitted by `make backend-constants BACKEND_VIEW=--schematic` at
+commit a6c368f, whose tt sweep is the same as that of the run above. Their residuals are 10.3 uV
+on ΔV_EB and 8.3 uV on V_EB2.
+
+## CPU time
+
+CPU time is the user and system time of the whole command at tt with `-j 1` on the schematic core.
+
+| Model | Command | CPU time |
+|---|---|---|
+| before the paired runs, commit 54579e6 | `signoff sim signoff/ragtempsense.toml model --corner tt --schematic -j 1` | 170 s |
+| with paired runs and the budget, commit a6c368f | `make backend-constants BACKEND_VIEW=--schematic` (the same command, and the GDS script) | 189 s |
+
+In wall time, the core runs take about 44 s (37 s before the paired reads), the twenty comparator
+searches about 130 s, and the chips, the five readings and the budget about 9 s.
+
+## Error budget at tt
+
+Each source is drawn alone on 1000 chips, on top of the noise and quantisation that every reading
+has, and every other source keeps its nominal or mean value. The figure is |mean| + 3 sigma in C
+at one temperature, from `budget.csv` of the tt run above. The mirror is the SWAP-odd part of the
+core mismatch, and the rest of the core is its even part. The back end row is the error of a
+perfect nominal chip, its exact ratio read through the back end's curves. The last two columns
+give the sigma that a source adds to noise and quantisation alone, in quadrature.
+
+| Source | 0 C | 100 C | 0 C, DEM | 100 C, DEM | Added sigma at 100 C | Added sigma at 100 C, DEM |
+|---|---|---|---|---|---|---|
+| Mirror | 0.699 | 0.519 | 0.511 | 0.384 | 0.057 | 0 |
+| Rest of the core | 0.784 | 0.776 | 0.648 | 0.708 | 0.196 | 0.189 |
+| pnp process spread | 0.681 | 0.540 | 0.526 | 0.430 | 0.072 | 0.057 |
+| Buffer offset | 0.658 | 0.495 | 0.509 | 0.402 | 0.024 | 0.026 |
+| Comparator offset | 0.701 | 0.524 | 0.532 | 0.406 | 0.058 | 0.038 |
+| Capacitors | 0.688 | 0.510 | 0.549 | 0.406 | 0.047 | 0.037 |
+| Noise and quantisation alone | 0.665 | 0.492 | 0.520 | 0.391 | | |
+| Back end curve | 0.041 | 0.043 | 0.041 | 0.043 | | |
+
+Noise and quantisation dominate (sigma 0.21 C at 0 C and 0.15 C at 100 C for one conversion).
+Of the mismatch terms, the even part of the core, mostly the pnp pair, is the largest, and DEM
+of the mirror does not touch it. Averaging, or rotating the unit that serves as Q1 among the nine
+pnps, are the steps that would pay next.
 
 ## What the model leaves out
 
@@ -79,3 +159,12 @@ frozen when TOP is released nor the V_EB2 noise at each decision is counted. The
 and the preamp noise are taken at the corner's own temperature and used at every temperature of
 the sweep, while kT/C follows the temperature. The LSB node of the dac is taken without its
 parasitic capacitance, so the nominal weights are exact binary ones.
+
+A conversion in DEM mode sees the settled operating point of its SWAP state. The step of V_EB1
+and V_EB2 when SWAP changes is not modelled, and the buffer offset of a chip is the same in both
+states. The budget draws one source at a time, so its rows do not add up to `inaccuracy_c`.
+
+The agreement bench now converts the model's nominal chip against the buffer output, with the
+mean fast-mode offset of the model's ten comparator samples searched at the bench's temperature.
+It could not be run at commit 4d09d11, because `benches/conversion.sp` still instantiates the
+analog level without its new ports. Its arithmetic is covered by tests/test_agreement.py.
