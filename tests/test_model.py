@@ -340,3 +340,11 @@ def test_excess_sigma_is_taken_in_quadrature():
     rows = [("noise", 0, "fast", 0.0, 0.3, 0.9), ("mirror", 0, "fast", 0.0, 0.5, 1.5),
             ("core", 0, "fast", 0.0, 0.2, 0.6), ("backend", 0, "fast", 0.04, 0.0, 0.04)]
     assert model.excess_sigma(rows) == pytest.approx([0.0, 0.4, 0.0, 0.0])
+
+
+def test_model_without_signoff_seed_fails(monkeypatch, capsys):
+    print("model: a run outside signoff stops before any simulation")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nonexistent/header.spice")
+    assert model.main() == 1
+    assert "SIGNOFF_SEED is not set" in capsys.readouterr().out
