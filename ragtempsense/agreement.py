@@ -66,8 +66,8 @@ def parse_figures(text):
 def model_code(veb1, veb2, vref, comparator_offsets):
     """Code of the model's nominal chip against the buffer output, with the mean offset.
 
-    comparator_offsets are the offsets of the model's comparator samples in fast mode, as
-    the offset search finds them at the VEB2 source.
+    comparator_offsets are offsets in fast mode, as the offset search finds them at the VEB2
+    source, and their mean is taken.
     """
     offsets = np.asarray(comparator_offsets, dtype=float)
     if offsets.size == 0:
@@ -108,11 +108,11 @@ def main():
 
     # nominal chip of the model at the same corner and temperature
     try:
-        seeds = model.Seeds(model.seed_offset())
         simulator = model.Simulator(header, cells, workdir, os.environ["SIGNOFF_VDD"])
-        print(f"agreement: model {seeds.describe()}")
-        print(f"agreement: comparator offset, {len(seeds.comparator)} samples in fast mode")
-        offsets, currents = model.comparator_offsets(simulator, seeds.comparator, lpmodes=(0,))
+        # The comparator without mismatch gives the population's mean offset, with none of the
+        # sampling error of a few samples and at a tenth of their time.
+        print("agreement: comparator offset without mismatch, fast mode")
+        offsets, currents = model.comparator_offsets(simulator, [None], lpmodes=(0,))
         print("agreement: core and buffer operating point for the model")
         core = model.run_core(simulator, "core", [temperature])
     except (model.SimulationError, ValueError, KeyError) as error:
@@ -127,7 +127,7 @@ def main():
     error = macro["code"] - code
     print(f"agreement: macro code {macro['code']:.0f}, model code {code}, "
           f"model V_EB1 {1e3 * veb1:.3f} mV, V_EB2 {1e3 * veb2:.3f} mV, "
-          f"VREF {1e3 * vref:.3f} mV, mean comparator offset {1e6 * offsets.mean():.1f} uV")
+          f"VREF {1e3 * vref:.3f} mV, comparator offset {1e6 * offsets.mean():.1f} uV")
     print(f"macro_code = {macro['code']:.0f}")
     print(f"model_code = {code}")
     print(f"iptat_ua = {macro['iptat_ua']:.4f}")
