@@ -115,6 +115,7 @@ crossings: all
 	@status=0; \
 	$(call crossings_run,$(CROSSINGS_BLOCKS) headroom --samples 3 --corner ss_cold,ss_cold/blocks) \
 	$(call crossings_run,$(CROSSINGS_CONVERSION) --corner ss_cold,ss_cold/conversion) \
+	$(call crossings_run,ramp_conversion --at temp=0,100 --corner ss_cold,ss_cold/ramp) \
 	$(call crossings_run,$(CROSSINGS_BLOCKS) headroom --samples 3 --corner ss_passives_low,ss_passives_low/blocks) \
 	$(call crossings_run,$(CROSSINGS_CONVERSION) --corner ss_passives_low,ss_passives_low/conversion) \
 	$(call crossings_run,$(CROSSINGS_BLOCKS) headroom --samples 3 --corner ff_hot $(LOW_VDD),ff_hot_1v62/blocks) \

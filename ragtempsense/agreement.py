@@ -27,15 +27,16 @@ SPICEINIT = ("set num_threads=1\n"
              "set ngbehavior=hsa\n")
 
 
-def conversion_deck(header, cells, kit_cells, control):
-    """The conversion bench in fast mode, with this corner's models and netlists."""
-    lines = DECK.read_text().splitlines()
+def conversion_deck(header, cells, kit_cells, control, deck=DECK,
+                    title="whole macro conversion for the model agreement"):
+    """A whole-macro deck in fast mode, with this corner's models and netlists."""
+    lines = Path(deck).read_text().splitlines()
     body = []
     for line in lines[1:]:
         if line.strip().lower().startswith(".include"):
             continue
         body.append(line.replace("$ROOT/build/rtl/ragtempsense_control.vvp", control))
-    return "\n".join(["* whole macro conversion for the model agreement",
+    return "\n".join([f"* {title}",
                       f".include {header}",
                       f".include {kit_cells}",
                       f".include {cells}",

@@ -8,12 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from ragtempsense.agreement import (CONTROL, IPTAT, KIT_CELLS, ROOT, SPICEINIT,
+                                    conversion_deck)
+
 DECK = ROOT / "benches" / "dem_conversion.sp"
-ANALOG = ROOT / "cells" / "ragtempsense_analog.spice"
-IPTAT = ROOT / "benches" / "iptat.inc"
-CONTROL = ROOT / "build" / "rtl" / "ragtempsense_control.vvp"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # The macro runs on the candidate seed whose core shows the largest swap, about 2 sigma of the
 # mirror for 32 candidates, with the kit's mismatch tripled on top. The phases then differ by
@@ -27,12 +25,6 @@ FAILED = 1e3
 CORE_FIGURES = ("veb1_0", "veb2_0", "vref_0", "veb1_1", "veb2_1", "vref_1", "iptat_ua")
 MACRO_FIGURES = ("code_second", "phase_second", "done_second", "code_third", "phase_third",
                  "done_third", "iptat_ua")
-
-SPICEINIT = ("set num_threads=1\n"
-             "set ng_nomodcheck\n"
-             "set norefvalue\n"
-             "set numdgt=10\n"
-             "set ngbehavior=hsa\n")
 
 
 def mismatch_header(text, seed):
@@ -80,21 +72,6 @@ def core_deck(header, cells, vdd):
               "echo \"iptat_ua = $&iptat_ua\"",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def macro_deck(header, cells, kit_cells, control):
-    """The DEM conversion bench with this corner's models and netlists."""
-    body = []
-    for line in DECK.read_text().splitlines()[1:]:
-        if line.strip().lower().startswith(".include"):
-            continue
-        body.append(line.replace("$ROOT/build/rtl/ragtempsense_control.vvp", control))
-    return "\n".join(["* whole macro conversion in DEM mode",
-                      f".include {header}",
-                      f".include {kit_cells}",
-                      f".include {cells}",
-                      f".include {ANALOG}",
-                      f".include {IPTAT}"] + body) + "\n"
 
 
 def read_figures(text, names):
@@ -200,8 +177,9 @@ def main():
         # convert with the whole macro in DEM mode at that seed
         print("dem: three conversions of the whole macro in DEM mode")
         shutil.copy(CONTROL, workdir / "control.vvp")
-        deck = macro_deck(workdir / f"header_seed{seed}.spice", cells, kit_cells,
-                          "./control.vvp")
+        deck = conversion_deck(workdir / f"header_seed{seed}.spice", cells, kit_cells,
+                               "./control.vvp", deck=DECK,
+                               title="whole macro conversion in DEM mode")
         macro = read_figures(run(workdir, "macro", deck), MACRO_FIGURES)
     except (ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"dem: {error}")
