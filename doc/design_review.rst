@@ -74,8 +74,9 @@ and stands in ``signoff/pending``.
        Three low cycles clear CODE.
      - The power-up test in Icarus (row logic_reset) counts unknown outputs after three rising
        edges with START low from unknown flip-flops. The ``startup`` bench holds the core through
-       the ramp. A whole-circuit conversion with the ramp at ss_cold has not been run, and stands
-       in ``signoff/pending``.
+       the ramp. The whole circuit's first conversion after the ramp at ss_cold, 0 and 100 C,
+       is recorded in ``doc/crossings.md`` (bench ``ramp_conversion``, outside CI): codes 437
+       and 838, +0.37 and +0.13 LSB from the settled bias, at commit 128da84.
    * - R9
      - medium
      - A MODE or clock change in the middle of a conversion runs fast cycles at quarter bias.
@@ -215,3 +216,116 @@ cases are below.
        holds from any start state.
      - The power-up test in Icarus (row logic_reset), which found AZ1 and CODE unknown in the
        RTL before the fix (``doc/notes/control-reset.md``).
+
+A review of the first release ran held-out cases on the landed project. Its seven cases are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - E1
+     - high
+     - The model fixed its own seeds, so ``--seed`` gave the same figure, and the population
+       fitted to 30 core and 10 comparator samples moves by about 15 % between draws.
+     - Every seed of the model is offset by ``SIGNOFF_SEED`` and printed. The datasheet names the
+       sample counts behind the population.
+     - ``signoff sim signoff/ragtempsense.toml model --seed 11 --samples 2`` at tt, ss_cold and
+       ff_hot, recorded in ``doc/notes/model-runs.md``. signoff sets ``SIGNOFF_SEED`` only for
+       mismatch samples, so ``--seed`` alone leaves the model at draw 0.
+   * - E2
+     - high
+     - The agreement's nominal chip converted against V_EB2 with no buffer or comparator offset,
+       so a slip that moved C_in onto VREF would pass every row.
+     - The nominal chip converts against the buffer output with the comparator's offset, and a
+       row converts mismatch samples of the whole macro against the buffered reference.
+     - ``agreement`` (row model_agreement), with the offset of the comparator without mismatch.
+       Row conversion_mismatch: five fixed-seed samples of the whole macro at tt,
+       a distance of code + ½ from 6144·ΔV_EB/VREF of at most 2 LSB, with ``code_error_lsb``
+       printed beside it.
+   * - E3
+     - high
+     - LATCH and DONE were ANDs of a window and the inverted clock, with a margin of 0.27 ns at
+       the fast corner that no check held.
+     - Both come from the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1, GATE = window,
+       CLK = inverted clock).
+     - ``flow`` bench: the flow reports a clock-gating setup and hold check on both gates at both
+       corners, ``flowreport`` fails when either is missing, and the gating slack is part of
+       rows flow_setup_slack and flow_hold_slack.
+   * - E4
+     - medium
+     - The power bench never judged its code, so a scrambled bus from the gate-level writer would
+       pass.
+     - The power figure stands only with the code within ±4 LSB of 6144·ΔV_EB/V_EB2 of the same
+       run. The logic testbench also runs on the routed netlist.
+     - ``power`` (rows power_fast and power_lowpower) voids its figure otherwise. Row logic_gates:
+       the testbench on the routed netlist with the kit's cell models in Icarus.
+   * - E5
+     - medium
+     - The extracted core settled in 4.6 us against 12.6 us on the schematic, because routing
+       capacitance on ``kick`` changed the kick, and V_EB2 within 0.5 mV is loose against
+       0.08 mV of ΔV_EB per LSB.
+     - A drawn capacitor (XCK) from ``kick`` to VDD sets the kick. Settling is judged on ΔV_EB
+       within 20 uV and V_EB2 within 0.5 mV.
+     - ``startup`` (row startup) and row startup_hot (ss_cold at 100 C); core_startup on the core
+       alone. The first conversion after the ramp at ss_cold is recorded in
+       ``doc/crossings.md`` (bench ``ramp_conversion``, outside CI).
+   * - E6
+     - medium
+     - The back end read a truncated code as the exact ratio and fitted ΔV_EB as PTAT alone, and
+       accepted a trim of 0.5 V and a result of 415 C.
+     - ``trim`` and ``temperature`` read code + ½, ΔV_EB is fitted with a constant and a PTAT
+       term, and a trim beyond ±20 mV or a result outside −55 to 125 C raises ``ValueError``.
+     - ``tests/test_backend.py``; the ``model`` bench (row inaccuracy).
+   * - E7
+     - medium
+     - The README called the whole sensor mirror common-centroid, the crossings record said the
+       extracted core did not exist, the SDC said MODE changes only with START low, and DONE can
+       pulse before START's synchroniser is known.
+     - The words are corrected, and the datasheet tells the host to ignore DONE until it has
+       raised START.
+     - Read in the README, ``doc/crossings.md``, ``flow/ragtempsense_control.sdc`` and the
+       datasheet's host rules.
+
+The plan for DEM and the drawn blocks was read again. The cases that this release covers are
+below. P3 belongs to the drawn DAC, which is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - high
+     - DEM and the drawn blocks add 54 to 66 CPU-minutes to a CI that already took 118 to 134.
+     - The offset search runs within ±1 mV, the power bench measures the first conversion, DEM
+       is proved by one tt run and a model figure.
+     - ``.ci/run`` prints the CPU time of ``make test`` and of each ``signoff run``. The ledger is
+       in ``doc/cpu.md``.
+   * - P2
+     - high
+     - With identical sources in the nominal netlist, a DEM whose switches never move passes
+       every row built on nominal runs.
+     - DEM is proved where mismatch exists.
+     - Row mirror_swap (the model's σ of the SWAP-odd part of ΔV_EB at 35 C, 30 to 110 uV).
+       Row dem_swap (bench ``dem``), and the planted fault ``swap_tied_low``, which must fail it.
+   * - P4
+     - medium
+     - Against 6144·ΔV_EB/V_EB2 a correct chip sits 0.8 LSB per mV of buffer offset away, so a
+       ±4 LSB row on three seeds fails a correct design a quarter of the time.
+     - The mismatch row judges code + ½ against 6144·ΔV_EB/VREF within ±2 LSB on five seeds.
+     - Row conversion_mismatch.
+   * - P5
+     - medium
+     - A DEM pair of 600 and 601 has a non-integer mean, which ``temperature`` refused, and one
+       35 C session could not give both trims.
+     - ``trim_pairs(codes, phases)`` and ``temperature_pair(code0, code1, delta, phases)``.
+     - ``tests/test_backend.py``, with codes made from the ratio model at known temperatures.

@@ -1069,7 +1069,13 @@ def main():
 
     # draw one source at a time
     print(f"model: error budget, {CHIPS} chips a source, |mean| + 3 sigma in C")
-    rows = budget(parameters, seed=seeds.chip)
+    try:
+        rows = budget(parameters, seed=seeds.chip)
+    except ValueError as error:
+        # The back end refuses a chip whose trim is out of range, and the rows above then read
+        # the failed figure, so the budget is left out rather than ending the run.
+        print(f"model: no error budget, {error}")
+        return 0
     write_budget(workdir / "budget.csv", rows, corner, seeds)
     for source, temperature, reading, mean, sigma, spread in rows:
         suffix = "_dem" if reading == "dem" else ""

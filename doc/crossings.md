@@ -116,7 +116,7 @@ These parts were left out of the crossings run:
 - headroom at ff_passives_high, which is at 1.98 V
 - fast process at 1.62 V and 100 C with high resistors and capacitors
 - the conversion in low-power mode and at 50 C
-- the extracted core, which does not exist yet
+- the extracted core in this first run, because the core was drawn later (see below)
 
 ## Drawn core
 
@@ -141,3 +141,37 @@ signoff/crossings/ragtempsense_crossings.toml headroom --corner ss_passives_low 
 `make crossings`). The least margin is 57.1 mV (sample 12), from 57.1 to 70.5 mV over the 40
 samples, and it sits on a finger of the NMOS cascode XNC2 in every sample.
 
+
+## Kick capacitor, swap switches and the first conversion after the ramp
+
+The start-up kick was later set by a drawn capacitor (XCK, `kick` to VDD), and the mirror swap
+switches were added. The start-up bench now judges settling on ΔV_EB within 20 uV and V_EB2
+within 0.5 mV. It was run again on the extracted core at every crossing, at commit 128da84,
+with `signoff sim signoff/crossings/ragtempsense_crossings.toml startup --corner CROSSING`
+(`--at vdd=1.62` for ff_hot). The other benches were not run again, because the change does not
+touch the buffer, the DAC, the comparator or the NMOS cascode that sets the least headroom.
+
+| Crossing | settle_us at the crossing's temperature | settle_us at 100 C |
+|---|---|---|
+| ss_cold | 13.3 us | 12.9 us |
+| ss_passives_low | 10.5 us | 9.9 us |
+| ff_hot at 1.62 V | 9.6 us | 9.6 us |
+| ff_passives_high | 11.7 us | 11.7 us |
+
+The whole circuit then converted once after the supply ramp at ss_cold, with START held low for
+the host's 20 us after the 10 us ramp (bench `ramp_conversion`, in the crossings configuration
+only). The first conversion is compared with 6144·ΔV_EB/V_EB2 taken from the third conversion of
+the same run, 28 us later, when the bias has settled. The run was made at commit 128da84 with
+`signoff sim signoff/crossings/ragtempsense_crossings.toml ramp_conversion --corner ss_cold
+--at temp=0,100`, on the extracted core.
+
+| Temperature | First code | Settled 6144·ΔV_EB/V_EB2 | Error | First ΔV_EB above the third's |
+|---|---|---|---|---|
+| 0 C | 437 | 436.63 | +0.37 LSB | 26.5 uV |
+| 100 C | 838 | 837.87 | +0.13 LSB | 32.6 uV |
+
+Both are inside ±4 LSB. The first conversion samples a ΔV_EB about 30 uV (0.3 LSB) larger than
+the third, which is most of the error. Part of that difference may not be start-up at all. The
+third conversion samples V_EB1 3 us after C_in returns from V_EB2, while the first finds C_in on
+V_EB1 since power-up, and this run does not separate the two causes. `make crossings` now
+includes this run.

@@ -16,3 +16,15 @@ The mismatch results are below (`signoff sim signoff/ragtempsense.toml comparato
 | ff_hot | low-power | 20 | -42 to 35 |
 
 The worst mean plus or minus 3 sigma is -76 uV (ss_cold, fast), against the 0.6 mV limit and the 0.3 mV target.
+
+## Shorter search
+
+The search later moved to a span of ±1 mV at the VEB2 source, because the 3σ offset is under
+0.1 mV and the ±5 mV span spent four of its twelve transients far from any sample's offset. It
+now bisects six times from 0, down to 16 uV at the source (13 uV at TOP), and runs a seventh
+transient at an end of the span only when no step has reached that end, to prove that the offset
+lies inside. A sample outside the span still fails the row with 99 mV. The TOP gain is taken from
+the first two steps, which are 0.5 mV apart. In two samples at ss_cold in fast mode (`signoff sim
+signoff/ragtempsense.toml comparator_offset --corner ss_cold --schematic --samples 2 --at
+lpmode=0`) every end was reached by a step, so each sample took six transients and 8 CPU-seconds,
+against about 20 before.
