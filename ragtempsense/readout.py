@@ -9,6 +9,7 @@ from ragtempsense import backend
 TRIM_C = 35.0
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+?)_lpmode_(?P<lpmode>[01])(\.0)?_temp_(?P<temp>[0-9.]+)$")
+SAMPLE_NAME = re.compile(r"^[a-z_]+?_lpmode_[01](\.0)?_sample_[0-9]+$")
 MODES = {"0": "fast", "1": "low-power"}
 
 
@@ -32,6 +33,9 @@ def conversion_points(spec):
         raise FileNotFoundError(f"no conversion runs under {spec}")
     points = []
     for folder in folders:
+        # skip the mismatch samples, which are no point of the nominal curve
+        if SAMPLE_NAME.match(folder.name):
+            continue
         match = RUN_NAME.match(folder.name)
         if not match:
             raise ValueError(f"unexpected run folder {folder.name}")

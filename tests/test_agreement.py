@@ -77,6 +77,19 @@ def test_readout_without_a_35c_run_fails(tmp_path):
         readout.readout(readout.conversion_points(spec))
 
 
+def test_mismatch_samples_are_left_out_and_other_folders_fail(tmp_path):
+    print("readout: mismatch sample folders are skipped, an unknown folder fails")
+    spec = tmp_path / "spec"
+    shutil.copytree(CASES, spec / "conversion")
+    nominal = readout.conversion_points(spec)
+    sample = spec / "conversion" / "tt_lpmode_0_sample_3"
+    shutil.copytree(spec / "conversion" / "tt_lpmode_0_temp_100", sample)
+    assert readout.conversion_points(spec) == nominal
+    (spec / "conversion" / "tt_lpmode_0_extra").mkdir()
+    with pytest.raises(ValueError, match="unexpected run folder"):
+        readout.conversion_points(spec)
+
+
 def test_run_without_a_code_fails(tmp_path):
     print("readout: a run log without its code fails")
     spec = tmp_path / "spec"

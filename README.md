@@ -12,20 +12,22 @@ with no bandgap anywhere. The input capacitor C_in, six times the DAC's full-sca
 samples V_EB1 and then switches its bottom plate to the unbuffered V_EB2 node. Its charge
 C_in·ΔV_EB is balanced by DAC bits driven from the buffered V_EB2, so the buffer's offset reaches
 only the denominator, where the one-point trim at 35 C absorbs it. A Python back end applies that
-trim and returns temperature.
+trim and returns temperature. A DEM mode swaps the sensor mirror's two sources between
+conversions, and the back end reads its codes in pairs.
 
 ```
            VEB1 ------------------------------+
  +--------------+                      +------v--------+  TOP   +--------------+  DEC  +--------------+
- | core         |  VEB2 (unbuffered) ->| dac           |------->| comparator   |------>| control (SV) |--> CODE[9:0], DONE
- | PTAT gen,    |--------+------------>| C_in = 6 C_DAC|  VCM   | 2 OOS stages |       | 14-cycle SAR |<-- CLK, START, MODE
+ | core         |  VEB2 (unbuffered) ->| dac           |------->| comparator   |------>| control (SV) |--> CODE[9:0], DONE, PHASE
+ | PTAT gen,    |--------+------------>| C_in = 6 C_DAC|  VCM   | 2 OOS stages |       | 14-cycle SAR |<-- CLK, START, MODE, DEM
  | mirror, pnps |        |      VREF ->| split 5+5 MIM |<-------| StrongARM    |       |              |
  +--+--------+--+        |       ^     +-------^-------+        +------^-------+       +------+-------+
     | IBUF   | IBCMP     v       |             | SAMPLE, TOPRST, B[9:0]|                      |
     |        |      +----------+ |             +-----------------------+----------------------+
     +--------|----->| buffer   |-+                      AZ1, AZ2, LATCH, LP (to comparator and buffer)
-             +----->| Miller   |
-        (to comp.)  +----------+
+    ^        +----->| Miller   |                        SWAP (to the core's mirror switches)
+    |   (to comp.)  +----------+
+    +-- SWAP
 ```
 
 ## Results
@@ -38,38 +40,61 @@ and mode, with plots.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −0.21 LSB | tt, 0 C, low-power | extracted core, other blocks schematic | met |
+| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −0.22 LSB | tt, 0 C, low-power | extracted core, other blocks schematic | met |
 | code_corners: the same at every corner, fast mode | ±4 LSB | −0.64 LSB | ff_hot, 0 C | extracted core, other blocks schematic | met |
-| inaccuracy: 3σ after one trim at 35 C, 0 to 100 C, fast mode | 2.5 C | 1.32 C | ff_hot, 100 C | model | met, and the 1.5 C stretch row too |
-| model_agreement: model code against the transistor code | ±3 LSB | 1 LSB | tt, ss_cold and ff_hot, 50 C | model against transistors | met |
-| comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.066 mV | ss_cold, fast | extracted core, other blocks schematic | met |
+| inaccuracy: 3σ after one trim at 35 C, 0 to 100 C, fast mode | 2.5 C | 0.84 C | ff_hot, 100 C | model | met, and the 1.5 C stretch row too |
+| model_agreement: model code against the transistor code | ±3 LSB | 1 LSB | ff_hot, 50 and 100 C | model against transistors | met |
+| comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.071 mV | ss_cold, fast | extracted core, other blocks schematic | met |
 | preamp_noise: input-referred, estimated from .noise | 40 uV | 27.6 uV | ff_hot | extracted core, other blocks schematic | met |
-| saturation_margin: least VDS − VDSAT, 40 samples | ≥ 50 mV | 94.0 mV | ss_cold | extracted core, other blocks schematic | met |
-| startup: bias settling after a 10 us ramp | 20 us | 4.6 us | ss_cold | extracted core | met |
+| saturation_margin: least VDS − VDSAT, 40 samples, both SWAP states | ≥ 50 mV | 88.3 mV | ss_cold | extracted core, other blocks schematic | met |
+| startup: ΔV_EB within 20 uV and V_EB2 within 0.5 mV after a 10 us ramp | 20 us | 13.3 us | ss_cold | extracted core | met |
 | buffer_phase_margin: with the DAC, the comparator and the core's pnp node | ≥ 55° | 66.5° | tt, low-power | extracted core, other blocks schematic | met |
-| power_fast | 200 uW | 81.4 uW | tt | extracted core, routed control, other blocks schematic | met |
-| power_lowpower | 100 uW | 35.5 uW | tt | extracted core, routed control, other blocks schematic | met, and the 60 uW stretch row too |
+| power_fast, with the code within ±4 LSB | 200 uW | 81.4 uW | tt | extracted core, routed control, other blocks schematic | met |
+| power_lowpower, with the code within ±4 LSB | 100 uW | 35.5 uW | tt | extracted core, routed control, other blocks schematic | met, and the 60 uW stretch row too |
 | logic_icarus, logic_verilator, logic_reset | 0 | 0, 0, 0 | | RTL | met |
-| flow_setup_slack, flow_hold_slack | ≥ 0 ns | 47.63 ns, 0.186 ns | slow and fast Liberty, 5 % derate | routed control | met |
+| flow_setup_slack, flow_hold_slack, clock gating included | ≥ 0 ns | 47.90 ns, 0.168 ns | slow and fast Liberty, 5 % derate | routed control | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | | routed control | met |
-| core_startup: the drawn core alone | 20 us | 4.6 us | ss_cold | extracted core | met |
+| core_startup: the drawn core alone | 20 us | 13.3 us | ss_cold | extracted core | met |
 
-The model also prints `model.inaccuracy_lowpower_c`, each chip read in low-power mode with its
-fast-mode trim: 1.23 C at tt, 1.12 C at ss_cold and 1.31 C at ff_hot.
+The project adds rows of its own, unlocked, in `signoff/ragtempsense.toml`.
 
-The figures come from `make test` inside `.ci/run` on a clean clone of commit baa18ab, with
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| conversion_mismatch: code + ½ against 6144·ΔV_EB/VREF, 5 mismatch samples | ±2 LSB | +0.87 LSB | tt | extracted core, other blocks schematic |
+| startup_hot: start-up at 100 C | 20 us | 12.9 us | ss_cold | extracted core |
+| dem_swap: the phases' code difference over the core's prediction | 0.7 to 1.3 | 0.99 | tt | extracted core, other blocks schematic |
+| mirror_swap: σ of the SWAP-odd part of ΔV_EB at 35 C | 30 to 110 uV | 47.3 to 49.6 uV | every corner | model from extracted core runs |
+| inaccuracy_dem: DEM pairs with their DEM trim | 2.5 C | 0.73 C | ff_hot | model |
+| inaccuracy_avg4: the mean of four conversions | 2.5 C | 0.71 C | ff_hot | model |
+| inaccuracy_dem_avg2: the mean of two DEM pairs | 2.5 C | 0.69 C | ff_hot | model |
+| logic_dem_icarus, logic_dem_verilator | 0 | 0, 0 | | RTL |
+| logic_gates: the logic testbench on the routed netlist with the kit's cell models | 0 | 0 | | routed control |
+
+All these rows were met. The five mismatch samples of the whole macro sit between −1.6 and +3.1 LSB
+from 6144·ΔV_EB/V_EB2, which is the buffer's offset in the denominator, and between +0.43 and
++0.87 LSB from 6144·ΔV_EB/VREF. The model also prints `model.inaccuracy_lowpower_c`, each chip
+read in low-power mode with its fast-mode trim: 0.78 C at tt, 0.80 C at ss_cold and 0.88 C at
+ff_hot, and its error budget (see the datasheet).
+
+The figures come from `make test` inside `.ci/run` on a clean clone of commit b48f408, with
 `shared/` beside it and an empty HOME, on 8 cores. `signoff run signoff/ragtempsense.toml` took
-7,069 CPU-seconds (1,752 s of wall time) and ended SIGNOFF PASS. `signoff run
-signoff/ragtempsense_core.toml` took 26 CPU-seconds and ended SIGNOFF PASS (DRC, LVS, pex,
-core_startup, and both of its faults caught). The whole of CI therefore takes about 118
-CPU-minutes, against a budget of 150. The planted faults were all caught: the start-up branch
-disconnected by startup (and by core_startup in the core's configuration), CODE loaded with the
-trial B0 by logic_icarus (1,139 failed checks), the pnp array wired one against seven by
-inaccuracy (3.54 to 3.83 C), and three Q2 emitters off VEB2 in the drawing by lvs. The least and
-greatest figure of every row are in `build/signoff/ragtempsense/spec/table.md` after a run.
+6,343 CPU-seconds (1,495 s of wall time) and ended SIGNOFF PASS. `signoff run
+signoff/ragtempsense_core.toml` took 27 CPU-seconds and ended SIGNOFF PASS (DRC, LVS, pex,
+core_startup, and both of its faults caught). `make test` as a whole took 107.5 CPU-minutes,
+against a budget of 150 (`doc/cpu.md`). An earlier run of commit 128da84 gave the same figure in
+every row. The planted faults were all caught:
 
-One run named in the design review has not been made: a whole-circuit conversion after the supply
-ramp at ss_cold. It stands in `signoff/pending`.
+| Fault | Caught by | Figure under the fault |
+|---|---|---|
+| startup_disconnected: the start-up injectors left out, schematic and drawing | startup, and core_startup in the core's configuration | 10⁶ us (no start-up) |
+| code_takes_trial_b0: CODE loaded with the trial B0 | logic_icarus | 1,805 failed checks |
+| swap_tied_low: the core's SWAP tied to VSS in the analog section | dem_swap | ratio 0 |
+| pnp_one_against_seven: one Q2 unit wired as a dummy, schematic and drawing | inaccuracy | 999 at every corner, because the back end refuses the trim of about +47 mV that such a chip needs |
+| pnp_emitters_unconnected: three Q2 emitters off VEB2 in the drawing | lvs | 5 pnp devices against 2 |
+
+The least and greatest figure of every row are in `build/signoff/ragtempsense/spec/table.md`
+after a run. `signoff/pending` holds the locked rows of the DAC, the comparator and the buffer,
+which are not drawn yet.
 
 At the typical corner in fast mode, the same run converts as follows.
 
@@ -91,16 +116,20 @@ from its extracted netlist in every bench. The buffer, DAC and comparator are st
 | Group | Drawn as |
 |---|---|
 | pnp array | the kit's pnp_05v5_W3p40L3p40 cell in a 5 by 5 array, Q1 in the centre, the eight Q2 around it, sixteen dummies outside, collector rings merged into one p+ grid and ring |
-| Sensor mirror | 19 equal fingers of 20/20 (reference 3, each pnp source 8) in a 5 by 4 common-centroid array inside a ring of dummy fingers |
+| Sensor mirror | 19 equal fingers of 20/20 (reference 3, each pnp source 8) in a 5 by 4 array inside a ring of dummy fingers. The two 8-finger sources share one centroid, and the 3-finger reference sits about 3.6 um off it |
+| Swap switches | the four PMOS switches (W = 10, L = 0.2, four fingers each) side by side in one orientation beside the sensor mirror's drains and the cascodes XPC3 and XPC4, with the inverter's PMOS at the row's end |
+| Kick capacitor | XCK, a cap_mim_m3_1 of about 200 fF from `kick` to VDD, right of the pnp array |
 | Loop mirror | XP1, XP2, XP5 and XP6 as two fingers of 10/20 each, common-centroid in two rows with end dummies |
 | NMOS pair | XN1 in the centre of the eight XN2 units, 3 by 3, a dummy finger at each row end |
 | Resistor | four res_high_po segments side by side with a dummy strip at each end |
 | Rings | an n+ ring and n+ rungs around and through the PMOS n-well, p+ rings around the NMOS group and the pnp array |
 
-Every dummy has its terminals on its own rail. The ports and the net `ptat` are labelled on metal in
-the top cell. The core measures 150.6 by 220.5 um, 33,188 um² (0.033 mm², against a goal of
-0.05 mm²), from `signoff run signoff/ragtempsense_core.toml` in the CI run of commit baa18ab
-named under Results. The picture
+Every dummy has its terminals on its own rail. The ports (SWAP included) and the net `ptat` are
+labelled on metal in the top cell. The kick capacitor makes `kick` follow the supply ramp, so the
+start-up kick no longer depends on routing, and the schematic and the extracted core settle within
+0.3 us of each other (`doc/notes/core-startup.md`). The core measures 150.4 by 223.5 um,
+33,640 um² (0.034 mm², against a goal of 0.05 mm²), from `signoff run
+signoff/ragtempsense_core.toml` in the CI run named under Results. The picture
 `doc/ragtempsense_core.png` is made from the GDS by `layout/plot_core.py` (`make plot`).
 
 ![ragtempsense_core](doc/ragtempsense_core.png)
@@ -121,7 +150,7 @@ These commands do all the set-up:
 |---|---|
 | `make all` | Builds the control for co-simulation, takes it through the OpenROAD flow, writes the routed control as kit-cell transistors, and draws the core |
 | `make sim` | Converts once at the typical corner at 0, 35, 50 and 100 C, prints each code beside 6144·ΔV_EB/V_EB2 of the same run, and reads every code back through the back end trimmed at 35 C |
-| `make logic` | Runs the control's testbench in Icarus and Verilator and its power-up test in Icarus |
+| `make logic` | Builds the routed control, then runs the control's testbench in Icarus and Verilator, its power-up test in Icarus, and both again on the routed netlist with the kit's cell models |
 | `make flow` | Takes the control through the stock OpenROAD flow on sky130hd into `build/flow` (part of `make all`) |
 | `make gds` | Draws the core into `build/gds/ragtempsense_core.gds` (part of `make all`) |
 | `make plot`, `make plot_control` | Redraw the pictures of the drawn core and of the routed control in `doc/` |
@@ -134,8 +163,8 @@ These commands do all the set-up:
 ## Back end
 
 The back end, `ragtempsense.backend`, is what the host runs. You install it with `pip install .`
-from the project's root. `doc/datasheet.md` shows how to trim a chip at 35 C and read
-temperature from its codes.
+from the project's root, and it needs numpy alone. `doc/datasheet.md` shows how to trim a chip at
+35 C and read temperature from single codes, from averaged codes and from DEM pairs.
 
 ## Ports
 
@@ -146,7 +175,9 @@ temperature from its codes.
 | START | input | Conversions repeat while START is high. START seen low returns the control to idle |
 | MODE | input | 0 is fast mode, 1 is low-power mode (buffer and comparator at quarter bias) |
 | CODE[9:0] | output | Result of the last conversion, valid while DONE is high |
+| DEM | input | 1 swaps the sensor mirror's two sources at every conversion, in either mode |
 | DONE | output | High from the falling edge of the last cycle of a conversion to the next rising edge |
+| PHASE | output | The mirror state of the conversion behind CODE, loaded and cleared with CODE |
 
 A conversion takes 14 clock cycles: three to sample and auto-zero, ten to decide and one to reset.
 The bias generator and sensor core keep their currents in both modes, so one trim serves both.
@@ -155,20 +186,22 @@ The bias generator and sensor core keep their currents in both modes, so one tri
 
 - Hold START low while VDD ramps and for at least 20 us after VDD reaches 1.62 V, so that the bias
   has settled before the first conversion.
-- Change MODE or the clock frequency only while START is low, and hold START low for at least three
-  rising clock edges around such a change. A shorter low pulse may not be seen by the START
+- Change MODE, DEM or the clock frequency only while START is low, and hold START low for at least
+  three rising clock edges around such a change. A shorter low pulse may not be seen by the START
   synchroniser, and the conversion in progress then runs with the old bias. The control also takes
-  MODE at every return to sampling, so the bias follows MODE from the next conversion on.
+  MODE and DEM at every return to sampling, so both follow from the next conversion on.
+- Ignore DONE until you have raised START once after power-up, because DONE can pulse while
+  START's synchroniser is still unknown.
 - Read CODE while DONE is high. The control has no reset pin. After power-up, or whenever START
   falls, three rising clock edges with START low bring every output to a known value and clear CODE
-  to 0, which the back end refuses as out of range (300 to 960).
+  and PHASE to 0, and the back end refuses a code of 0 as out of range (300 to 960).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit per analog block, and the two levels above them (`ragtempsense_analog`, `ragtempsense`) |
-| `rtl/` | The conversion control in SystemVerilog, and in `rtl/tb/` its testbench and power-up test |
+| `rtl/` | The conversion control in SystemVerilog, in `rtl/tb/` its testbench and power-up test, and in `rtl/sim/` the simulation model of the kit's clock gate |
 | `flow/` | The OpenROAD flow script, its settings and the control's timing constraints |
 | `synth/` | The Yosys script that maps the control to sky130_fd_sc_hd without the flow |
 | `layout/` | The klayout.db script that draws the core, and the scripts that picture the core and the routed control |

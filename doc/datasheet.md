@@ -10,6 +10,8 @@ The code runs from about 437 at 0 C to about 840 at 100 C. You store one trim nu
 taken at 35 C, and the Python back end `ragtempsense.backend` turns every later code into a
 temperature. The same trim serves both modes, because the bias generator and the sensor core keep
 their currents in low-power mode and only the buffer and the comparator drop to quarter bias.
+A third mode, dynamic element matching (DEM), swaps the sensor mirror's two sources between
+conversions, and you read its codes in pairs.
 
 ## Ports
 
@@ -19,11 +21,13 @@ their currents in low-power mode and only the buffer and the comparator drop to 
 | CLK | input | Conversion clock, 1 MHz in fast mode, 100 kHz in low-power mode |
 | START | input | Conversions repeat while START is high; START low returns the control to idle |
 | MODE | input | 0 selects fast mode, 1 selects low-power mode |
+| DEM | input | 1 swaps the sensor mirror's sources at every conversion, in either mode |
 | CODE[9:0] | output | Result of the last conversion, valid while DONE is high |
 | DONE | output | High from the falling edge of the last cycle of a conversion to the next rising edge |
+| PHASE | output | The mirror state (SWAP) of the conversion behind CODE, loaded and cleared with CODE |
 
-CLK, START and MODE are ordinary 1.8 V logic inputs. START passes two synchronising flip-flops,
-so it may change at any time.
+CLK, START, MODE and DEM are ordinary 1.8 V logic inputs. START passes two synchronising
+flip-flops, so it may change at any time.
 
 ## Conversion
 
@@ -47,10 +51,13 @@ changes only at cycle 13. A conversion aborted by START going low raises no DONE
 
 - Hold START low while VDD ramps and for at least 20 us after VDD reaches 1.62 V, so that the bias
   has settled before the first conversion.
-- Change MODE or the clock frequency only while START is low, and hold START low for at least
-  three rising clock edges around such a change.
+- Change MODE, DEM or the clock frequency only while START is low, and hold START low for at
+  least three rising clock edges around such a change.
+- Ignore DONE until you have raised START for the first time after power-up. Until START's
+  synchroniser holds a known value, DONE and LATCH can pulse.
 - Pass every code to the back end, which refuses codes outside 300 to 960 with an error. After
-  START has been low for three rising edges, CODE reads 0, which the back end refuses.
+  START has been low for three rising edges, CODE and PHASE read 0, and the back end refuses that
+  code.
 
 ## Trim and temperature
 
@@ -68,14 +75,46 @@ delta = backend.trim(codes_at_35c)
 celsius = backend.temperature(code, delta)
 ```
 
-`temperature` accepts one code or an array of codes. Codes outside 300 to 960, non-integer codes,
-NaN and empty input raise `ValueError`. You install the back end with `pip install .` from the
-project's root.
+A SAR code truncates, so the back end reads every code as code + ½. `temperature` accepts one
+code or an array of codes. To average several conversions of one chip into one reading, pass
+them to `backend.temperature_mean(codes, delta)`. Codes outside 300 to 960, non-integer codes,
+NaN and empty input raise `ValueError`, and so do a trim beyond ±20 mV and a result outside −55
+to 125 C. A chip whose trim falls beyond ±20 mV is broken (one pnp unit off its net needs about
+40 mV). You install the back end with `pip install .` from the project's root.
+
+## DEM mode
+
+The sensor mirror's two 8-finger sources, A and B, feed the two pnp nodes. Their mismatch ε sets
+I_Q1/I_Q2 = 1 + ε and adds (kT/q)·ε to ΔV_EB, about 50 uV (1σ). With DEM high, the control
+toggles SWAP at every return to sampling, so conversions alternate between A on Q1 (PHASE 0) and
+B on Q1 (PHASE 1). The mean of a pair cancels the mirror's term. Four PMOS switches above the
+cascodes make the swap, so their on-resistance never reaches the pnp nodes, and the mirror has
+three cycles to settle before sampling ends. The first conversion after START rises always has
+PHASE 0, and a conversion without DEM runs in that same state.
+
+A trim taken without DEM does not serve pair reads, nor the reverse. One 35 C session in DEM
+mode gives both trims:
+
+```python
+from ragtempsense import backend
+
+# once, at 35 C in DEM mode: at least 8 codes of each PHASE
+delta_dem, delta_0 = backend.trim_pairs(codes_at_35c, phases_at_35c)
+
+# every later pair, one code of each PHASE
+celsius = backend.temperature_pair(code_a, code_b, delta_dem, phases=(phase_a, phase_b))
+
+# conversions without DEM keep using delta_0
+celsius = backend.temperature(code, delta_0)
+```
+
+`temperature_pair` reads (c0 + c1 + 1)/2 and refuses two codes of one phase.
+`backend.temperature_pairs_mean(codes, phases, delta_dem)` reads the mean of several pairs.
 
 ## Results
 
 Every figure below comes from `signoff run signoff/ragtempsense.toml` inside `.ci/run`, run on a
-clean clone of commit baa18ab with an empty HOME on 2026-12-23, which ended SIGNOFF PASS. The
+clean clone of commit b48f408 with an empty HOME on 2026-12-23, which ended SIGNOFF PASS. The
 transistor figures simulate the drawn core from its extracted netlist, while the buffer, DAC,
 comparator and kit cells are simulated from their SPICE netlists. The inaccuracy comes from the
 Python model, whose parameters are block runs of the same corner. The plots are made from that
@@ -95,56 +134,105 @@ conversion is read. Low-power mode was converted at tt only.
 | Corner, mode | 0 C | 50 C | 100 C | Largest error against 6144·ΔV_EB/V_EB2 |
 |---|---|---|---|---|
 | tt, fast | 437 | 603 | 840 | −0.18 LSB |
-| tt, low-power | 437 | 603 | 840 | −0.21 LSB |
+| tt, low-power | 437 | 603 | 840 | −0.22 LSB |
 | ss_cold, fast | 436 | 602 | 838 | −0.63 LSB |
 | ff_hot, fast | 437 | 604 | 842 | −0.64 LSB |
 
 ΔV_EB is 49.5 mV at 0 C, 58.6 mV at 50 C and 67.8 mV at 100 C at every corner. The model's
-nominal chip gives the same code within 1 LSB at all nine points (row model_agreement).
+nominal chip, converted against the buffer's output with the comparator's own offset, gives the
+same code within 1 LSB at all nine points (row model_agreement). Five mismatch samples of the
+whole macro at tt convert between −1.6 and +3.1 LSB from 6144·ΔV_EB/V_EB2, because the buffer's
+offset sits in the denominator, and between +0.43 and +0.87 LSB from code + ½ = 6144·ΔV_EB/VREF,
+which is the charge balance itself.
 
 ![Code against temperature](datasheet_code.png)
 
 ### Inaccuracy after the trim
 
-The model draws 1000 chips at each corner, with the core's own mismatch fitted over temperature,
-the pnp's process spread, buffer and comparator offset, capacitor mismatch and the noise of each
-conversion. Each chip is trimmed through the back end from sixteen noisy fast-mode conversions at
-35 C, and read at every 5 C from 0 to 100 C. The figure is the largest |mean| + 3σ of the error
-over that range. In low-power mode each chip keeps its fast-mode trim.
+The model draws 1000 chips at each corner. Their population is fitted to 30 mismatch samples of
+the core (each at 0, 35 and 100 C and in both SWAP states) and 10 of the comparator (in both
+modes), with the pnp's process spread, the buffer's offset, capacitor mismatch and the noise of
+each conversion on top. Each chip is trimmed through the back end from sixteen noisy fast-mode
+conversions at 35 C and read at every 5 C from 0 to 100 C. The figure is the largest
+|mean| + 3σ of the error over that range. In low-power mode each chip keeps its fast-mode trim.
+Another draw of the samples moves these figures by up to about 15 % (`doc/notes/model-runs.md`).
 
 | Corner | Fast mode | Low-power mode | Worst point (fast mode) |
 |---|---|---|---|
-| tt | 1.15 C | 1.23 C | 100 C, mean +0.33 C, σ 0.27 C |
-| ss_cold | 1.07 C | 1.12 C | 100 C, mean +0.26 C, σ 0.27 C |
-| ff_hot | 1.32 C | 1.31 C | 100 C, mean +0.42 C, σ 0.30 C |
+| tt | 0.79 C | 0.78 C | 0 C, mean +0.04 C, σ 0.25 C |
+| ss_cold | 0.77 C | 0.80 C | 0 C, mean +0.07 C, σ 0.23 C |
+| ff_hot | 0.84 C | 0.88 C | 100 C, mean +0.10 C, σ 0.25 C |
 
 The limit is ±2.5 C (3σ), and the stretch goal of ±1.5 C is met too. The plot shows the mean and
 the 3σ band against temperature, one colour a corner.
 
 ![Error after the trim at 35 C](datasheet_inaccuracy.png)
 
+### Kinds of reading
+
+Noise and quantisation of a single conversion are the largest part of the error, so averaging
+pays more than DEM. A pair in DEM mode is one conversion of each phase.
+
+| Reading | Time in fast mode | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| One conversion | 14 us | 0.79 C | 0.77 C | 0.84 C |
+| Mean of four conversions | 56 us | 0.62 C | 0.60 C | 0.71 C |
+| One DEM pair, DEM trim | 28 us | 0.62 C | 0.64 C | 0.73 C |
+| Mean of two DEM pairs, DEM trim | 56 us | 0.60 C | 0.58 C | 0.69 C |
+
+Times are ten times longer in low-power mode. The mirror's own part of ΔV_EB, half the difference
+between the two SWAP states at 35 C, has a σ of 47 to 50 uV over the core's samples at the three
+corners. A whole-macro run at tt on a seed with a large mirror mismatch converts the two phases
+10 LSB apart, against 10.1 LSB predicted from the core and buffer alone (row dem_swap).
+
+### Error budget
+
+The model draws the chips again with one source of error at a time, each on top of the noise and
+quantisation that every reading carries, and gives |mean| + 3σ at 0 and 100 C at tt. The back
+end's own curve is the error of a perfect nominal chip.
+
+| Source | 0 C | 100 C | 0 C, DEM | 100 C, DEM |
+|---|---|---|---|---|
+| Noise and quantisation alone | 0.66 C | 0.49 C | 0.52 C | 0.39 C |
+| Sensor mirror | 0.69 C | 0.52 C | 0.51 C | 0.40 C |
+| Rest of the core (mostly the pnp pair) | 0.74 C | 0.62 C | 0.58 C | 0.56 C |
+| pnp process spread | 0.68 C | 0.54 C | 0.53 C | 0.43 C |
+| Buffer offset | 0.68 C | 0.51 C | 0.51 C | 0.40 C |
+| Comparator offset | 0.68 C | 0.51 C | 0.51 C | 0.40 C |
+| Capacitors | 0.69 C | 0.51 C | 0.55 C | 0.41 C |
+| Back end curve | 0.04 C | 0.04 C | 0.04 C | 0.04 C |
+
+The rest of the core, whose σ beyond noise is 0.13 C at 100 C, is the next term to attack, and
+DEM of the mirror does not reach it. The mirror adds 0.06 C of σ at 100 C without DEM and 0.03 C
+with it.
+
+![Error budget at tt](datasheet_budget.png)
+
 ### Power and timing
 
-Power is the supply's mean over one settled conversion at tt, with the control as routed kit-cell
-transistors.
+Power is the supply's mean over the first conversion after START at tt, with the control as
+routed kit-cell transistors, and it stands only when that conversion's code is within ±4 LSB of
+6144·ΔV_EB/V_EB2 of the same run.
 
 | Mode | Clock | Conversion time | Power | Energy per conversion |
 |---|---|---|---|---|
 | Fast | 1 MHz | 14 us | 81.4 uW | 1.14 nJ |
 | Low-power | 100 kHz | 140 us | 35.5 uW | 4.97 nJ |
 
-The bias settles 4.6 us after a 10 us supply ramp at ss_cold, so the 20 us that the host waits
-after the ramp leaves a margin. The reference buffer keeps at least 66.5° of phase margin with the
-DAC as its load, and the comparator's offset after auto-zero is at most 0.066 mV (3σ of 40
+After a 10 us supply ramp, ΔV_EB is within 20 uV and V_EB2 within 0.5 mV of their final values
+13.3 us later at ss_cold (12.9 us at ss_cold and 100 C), inside the 20 us that the host waits. The
+first conversion after that wait at ss_cold is within 0.4 LSB of the settled code at 0 and
+100 C (`doc/crossings.md`). The reference buffer keeps at least 66.5° of phase margin with the
+DAC as its load, and the comparator's offset after auto-zero is at most 0.071 mV (3σ of 40
 samples) with an input noise of at most 27.6 uV.
 
 ### Area
 
 | Part | Area | Source |
 |---|---|---|
-| Drawn core (PTAT generator, mirror, pnp array) | 33,188 um² (150.6 by 220.5 um) | `signoff run signoff/ragtempsense_core.toml`, same CI run |
-| Control, routed on sky130_fd_sc_hd | 3,989 um² die, 1,788 um² in 175 cells | `make flow` in the same CI run |
+| Drawn core (PTAT generator, mirror and swap switches, pnp array) | 33,640 um² (150.4 by 223.5 um) | `signoff run signoff/ragtempsense_core.toml`, same CI run |
+| Control, routed on sky130_fd_sc_hd | 4,273 um² die, 1,901 um² in 190 cells | `make flow` in the same CI run |
 | Buffer, DAC and comparator | not drawn; 8,480 um² of MIM plates, 2,010 um² of poly resistors, about 840 um² of gates | sums over the SPICE netlists |
 
 The macro has not been drawn as a whole. With the other blocks at three times their device area,
-it comes to about 0.07 mm² (33,188 + 3,989 + 3 × 11,330 um²), an estimate and not a drawn figure.
+it comes to about 0.072 mm² (33,640 + 4,273 + 3 × 11,330 um²), an estimate and not a drawn figure.

@@ -1,0 +1,46 @@
+# CPU ledger
+
+CI must finish within 150 CPU-minutes, so that it takes about 75 minutes on a 2-core machine
+against CI's limit of 120. `.ci/run` prints the CPU time of `make test` as a whole, and the
+Makefile prints it for each `signoff run`. This page keeps the measured figures.
+
+## Whole runs
+
+| Run | `signoff run signoff/ragtempsense.toml` | Core configuration | `make test` |
+|---|---|---|---|
+| First release, commit baa18ab | 117.8 CPU-min (134 in a second run of the same code) | 0.4 CPU-min | not printed |
+| Commit 128da84 (two faults voided, see `doc/notes/fault-runs.md`) | 94.2 CPU-min | not run | 95.4 CPU-min |
+| Commit b48f408 | 105.7 CPU-min (1,495 s of wall time on 8 cores) | 0.45 CPU-min | 107.5 CPU-min |
+
+## By bench
+
+The table splits the macro run of commit 128da84 by bench. signoff prints no CPU time per bench,
+so each figure is the sum over the bench's run folders of the time from the folder's first file to
+its last, which is close to the CPU time of a one-thread run. These add up to 81.5 of the 94.2
+CPU-minutes that the run took, and the planted faults take most of the rest.
+
+| Bench | Runs | CPU-minutes | At the first release |
+|---|---|---|---|
+| comparator_offset | 160 | 28.5 | 53 |
+| model | 3 | 14.9 | about 12 |
+| power | 2 | 12.1 | 19 |
+| conversion | 17 | 11.4 | about 7 (12 runs) |
+| agreement | 9 | 8.4 | not measured |
+| headroom | 40 | 3.0 | not measured |
+| buffer_loop | 6 | 1.5 | not measured |
+| dem | 1 | 1.2 | new |
+| logic, noise, startup, flow | 9 | 0.4 | not measured |
+
+The offset search now bisects within ±1 mV in six transients, against twelve within ±5 mV,
+which halved its cost. The power bench measures the first conversion after START, which ends
+the run at 18.6 clock periods instead of 32.6. The agreement's nominal chip takes its comparator
+offset from one search without mismatch rather than ten mismatch samples, which would have cost
+about 9 more CPU-minutes over its nine points. The five mismatch conversions (row
+conversion_mismatch) add about 3.5 CPU-minutes to the conversion bench, and DEM's proof costs one
+whole-macro run of three conversions and 32 short core runs.
+
+## Faults
+
+Each planted fault reruns only its row, at that row's corners. The pnp fault reruns the model at
+three corners, about 15 CPU-minutes, which makes it the most expensive. The DEM fault reruns one
+dem bench, the start-up fault three start-up runs and the logic fault one logic bench.
