@@ -193,6 +193,8 @@ def main():
     if reason:
         print(f"dem: figure void, {reason}")
     print(f"seed = {seed}")
+    print(f"iptat_ua = {macro['iptat_ua']:.4f}")
+    print(f"core_iptat_ua = {core['iptat_ua']:.4f}")
     print(f"half_swap_uv = {1e6 * half_swap:.2f}")
     print(f"predicted_difference_lsb = {predicted[1] - predicted[0]:.3f}")
     if codes:
