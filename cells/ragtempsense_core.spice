@@ -15,7 +15,8 @@ XP6 pmidcmp pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 p
 XP7 vbn pgate VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1/8 unit, 125 nA into the vbn diode
 
 * sensor mirror
-* 19 equal fingers in a 5 by 4 common-centroid array, inside a ring of dummy fingers.
+* 19 equal fingers in a 5 by 4 array, inside a ring of dummy fingers. Sources A and B share one
+* centroid, and the three reference fingers sit about 3.6 um off it.
 * The sensor pair has its own gate line and reference to keep its 33 pF out of the PTAT loop.
 XP8 pmidref sgate VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=20 nf=3 ad=17.4 as=17.4 pd=121.74 ps=121.74 $ reference, three fingers at 0.75 uA
 XP3A srca sgate VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ source A, area for 0.25 % pair mismatch
