@@ -9,8 +9,9 @@ LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN := core dac comparator buffer
 
-.PHONY: all rtl flow gates synth gds plot plot_control plots sim test pytest signoff crossings backend-constants clean
+.PHONY: all rtl flow gates synth gds $(addprefix gds-,$(DRAWN)) plot plot_control plots sim test pytest signoff crossings backend-constants clean
 
 all: rtl flow gates gds
 
@@ -58,11 +59,17 @@ build/synth/ragtempsense_control.json: rtl/ragtempsense_control.sv synth/ragtemp
 	ln -sf $(LIBERTY) build/synth/sky130_fd_sc_hd__tt_025C_1v80.lib
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -s synth/ragtempsense_control.ys
 
-# drawn core
-# Always redrawn, because it takes a second and a planted fault patches the script in place.
-gds:
+# drawn blocks
+# Always redrawn, because each takes seconds and a planted fault patches a script in place.
+gds: $(addprefix gds-,$(DRAWN))
+
+gds-core:
 	@mkdir -p build/gds
 	$(PYTHON) layout/ragtempsense_core.py $(PNP_GDS) build/gds/ragtempsense_core.gds
+
+gds-dac gds-comparator gds-buffer: gds-%:
+	@mkdir -p build/gds
+	$(PYTHON) layout/ragtempsense_$*.py build/gds/ragtempsense_$*.gds
 
 # layout picture for the docs
 plot: gds
