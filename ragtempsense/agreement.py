@@ -64,18 +64,19 @@ def parse_figures(text):
     return values
 
 
-def model_code(veb1, veb2, vref, comparator_offsets):
+def model_code(veb1, veb2, vref, comparator_offsets, weights=model.NOMINAL_WEIGHTS,
+               c_in=model.C_IN_UNITS):
     """Code of the model's nominal chip against the buffer output, with the mean offset.
 
     comparator_offsets are offsets in fast mode, as the offset search finds them at the VEB2
-    source, and their mean is taken.
+    source, and their mean is taken. weights, bit 9 first, and c_in are the DAC's, in units.
     """
     offsets = np.asarray(comparator_offsets, dtype=float)
     if offsets.size == 0:
         raise ValueError("no comparator samples")
     if not np.all(np.isfinite(offsets)):
         raise ValueError("a comparator offset is not a number")
-    return model.nominal_code(veb1, veb2, vref, float(offsets.mean()))
+    return model.nominal_code(veb1, veb2, vref, float(offsets.mean()), weights, c_in)
 
 
 def main():
@@ -116,11 +117,14 @@ def main():
         offsets, currents = model.comparator_offsets(simulator, [None], lpmodes=(0,))
         print("agreement: core and buffer operating point for the model")
         core = model.run_core(simulator, "core", [temperature])
+        print("agreement: bit weights from the DAC netlist")
+        unit = model.dacweights.mim(3.5, 3.5)
+        dac = model.read_dac(cells, simulator.vdd)
     except (model.SimulationError, ValueError, KeyError) as error:
         print(f"agreement: {error}")
         return 1
     veb1, veb2, vref = (float(core[key][0]) for key in ("veb1", "veb2", "vref_fast"))
-    code = model_code(veb1, veb2, vref, offsets[:, 0])
+    code = model_code(veb1, veb2, vref, offsets[:, 0], dac.bits[::-1] / unit, dac.c_in / unit)
     currents += list(core["iptat_ua"])
 
     # compare

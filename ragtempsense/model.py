@@ -6,14 +6,14 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 import scipy.linalg
 import scipy.stats
 
-from ragtempsense import backend
+from ragtempsense import backend, dacweights
 
 TEMPERATURES_C = tuple(range(0, 101, 5))
 MISMATCH_TEMPERATURES_C = (0, 35, 100)
@@ -227,16 +227,19 @@ def sar_code(dveb, vref, weights=NOMINAL_WEIGHTS, c_in=C_IN_UNITS, c_top=None, v
     return code
 
 
-def nominal_code(veb1, veb2, vref=None, comparator_offset=0.0):
-    """Code of a chip with nominal weights and no noise.
+def nominal_code(veb1, veb2, vref=None, comparator_offset=0.0, weights=NOMINAL_WEIGHTS,
+                 c_in=C_IN_UNITS):
+    """Code of a chip without mismatch or noise.
 
     vref is the buffer output (V_EB2 when not given). comparator_offset is an offset as
-    the offset search finds it at the VEB2 source, in volts; it adds to dV_EB.
+    the offset search finds it at the VEB2 source, in volts; it adds to dV_EB. weights, bit 9
+    first, and c_in are in units, as a DAC netlist gives them.
     """
     veb1 = np.asarray(veb1, dtype=float)
     veb2 = np.asarray(veb2, dtype=float)
     vref = veb2 if vref is None else np.asarray(vref, dtype=float)
-    code = sar_code(veb1 - veb2, vref, c_top=C_IN_UNITS, v_os=-np.asarray(comparator_offset))
+    code = sar_code(veb1 - veb2, vref, weights=weights, c_in=c_in, c_top=c_in,
+                    v_os=-np.asarray(comparator_offset))
     return int(code) if code.ndim == 0 else code
 
 
@@ -525,6 +528,8 @@ class Parameters:
     preamp_noise: dict             # rms at TOP by mode
     iptat_ua: np.ndarray           # every current read
     swap_difference: np.ndarray    # samples by mismatch temperature, (dV_EB SWAP 0 - SWAP 1)/2
+    dac_weights: np.ndarray = field(default_factory=lambda: NOMINAL_WEIGHTS.copy())  # bit 9 first
+    dac_c_in: float = C_IN_UNITS               # C_in with its parasitic onto TOP, in units
 
     @property
     def c_top_units(self):
@@ -645,6 +650,11 @@ def measure(simulator, seeds=Seeds(), log=print):
     header = simulator.header("capacitors", seed=seeds.capacitor)
     names = [f"unit{index}" for index in range(CAPACITOR_UNITS)]
     units = np.array(list(simulator.run("capacitors", capacitor_deck(header), names).values()))
+    unit = float(units.mean())
+
+    # weights of the DAC as its netlist gives them, the drawn one's couplings included
+    log("model: bit weights from the DAC netlist")
+    drawn = read_dac(simulator.netlist, simulator.vdd, unit)
 
     # The offsets were found at the VEB2 source, so refer them to TOP.
     return Parameters(
@@ -655,12 +665,24 @@ def measure(simulator, seeds=Seeds(), log=print):
         core_coefficients=core_coefficients,
         process_coefficients=np.array(process),
         comparator_threshold=offsets * top_gain,
-        unit_capacitance=float(units.mean()),
-        unit_sigma=float(units.std(ddof=1) / units.mean()),
+        unit_capacitance=unit,
+        unit_sigma=float(units.std(ddof=1) / unit),
         top_gain=top_gain,
         preamp_noise=noise,
         iptat_ua=np.array(currents),
-        swap_difference=stacked["dveb_odd"])
+        swap_difference=stacked["dveb_odd"],
+        dac_weights=drawn.bits[::-1] / unit,
+        dac_c_in=drawn.c_in / unit)
+
+
+def read_dac(path, vdd, unit=None):
+    """The DAC's weights from a netlist, its MIMs scaled to a measured unit when given."""
+    reference = dacweights.mim(3.5, 3.5)
+    scale = 1.0 if unit is None else unit / reference
+    try:
+        return dacweights.read(path, vdd, lambda w, l: scale * dacweights.mim(w, l))
+    except ValueError as error:
+        raise SimulationError(f"DAC weights: {error}") from None
 
 
 # chips
@@ -733,6 +755,10 @@ def draw_chips(parameters, count, rng, sources=SOURCES):
     bridge = group(BRIDGE_UNITS, (count,))
     weights = np.concatenate(
         [msb, lsb * (bridge / (bridge + lsb.sum(axis=1)))[:, np.newaxis]], axis=1)
+
+    # The netlist's couplings shift every chip's weights alike.
+    weights = weights + (np.asarray(parameters.dac_weights) - NOMINAL_WEIGHTS)
+    c_in = c_in + (parameters.dac_c_in - C_IN_UNITS)
 
     # comparator thresholds, each chip's two modes paired
     threshold = parameters.comparator_threshold
@@ -1003,6 +1029,11 @@ def report(parameters, log=print):
     log(f"unit_capacitance_ff = {1e15 * parameters.unit_capacitance:.3f}")
     log(f"unit_sigma_pct = {100 * parameters.unit_sigma:.4f}")
     log(f"top_gain = {parameters.top_gain:.4f}")
+    weights = np.asarray(parameters.dac_weights)
+    lsb = weights.sum() / (2 ** BITS - 1)
+    errors = weights / lsb - 2.0 ** np.arange(BITS - 1, -1, -1)
+    log(f"dac_weight_error_lsb = {dacweights.worst(errors):.4f}")
+    log(f"dac_gain_error_pct = {100 * (parameters.dac_c_in / (6144 * lsb) - 1):.4f}")
     log(f"top_capacitance_pf = {1e12 * parameters.c_top_units * parameters.unit_capacitance:.3f}")
     for mode in ("fast", "lowpower"):
         log(f"preamp_noise_{mode}_uv = {1e6 * parameters.preamp_noise[mode]:.2f}")

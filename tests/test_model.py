@@ -88,6 +88,26 @@ def test_unequal_weights_move_the_code():
     assert model.sar_code(512.5 * LSB, VREF) == 512
 
 
+def test_netlist_weights_reach_every_chip():
+    print("model: a coupling onto plate9 shifts the drawn chips' weights")
+    parameters = ideal_parameters()
+    parameters.dac_weights = model.NOMINAL_WEIGHTS.copy()
+    parameters.dac_weights[0] += 0.1
+    parameters.dac_c_in = model.C_IN_UNITS + 0.2
+    chips = model.draw_chips(parameters, 4, np.random.default_rng(1), sources=())
+    assert np.allclose(chips.weights[:, 0], 16.1)
+    assert np.allclose(chips.weights[:, 1:], model.NOMINAL_WEIGHTS[1:])
+    assert np.allclose(chips.c_in, 192.2)
+
+
+def test_nominal_code_with_a_heavy_msb():
+    weights = model.NOMINAL_WEIGHTS.copy()
+    weights[0] += 0.1
+    dveb = 600.5 * LSB
+    assert model.nominal_code(VREF + dveb, VREF) == 600
+    assert model.nominal_code(VREF + dveb, VREF, weights=weights) == 597
+
+
 def test_sar_refuses_bad_inputs():
     with pytest.raises(ValueError, match="not a number"):
         model.sar_code(np.nan, VREF)

@@ -1,0 +1,131 @@
+"""Tests of the DAC weight reader."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ragtempsense import dacweights
+
+CASE = Path(__file__).parent / "cases" / "dacweights" / "dac_ideal.spice"
+UNIT = dacweights.mim(3.5, 3.5)
+VDD = 1.8
+
+
+def with_lines(tmp_path, *extra):
+    text = CASE.read_text().replace(".ends ragtempsense_dac", "\n".join(extra) + "\n.ends ragtempsense_dac")
+    path = tmp_path / "dac.spice"
+    path.write_text(text)
+    return path
+
+
+def test_ideal_array_is_binary():
+    weights = dacweights.read(CASE, VDD)
+    assert np.allclose(weights.bits / UNIT, [1 / 32, 2 / 32, 4 / 32, 8 / 32, 16 / 32, 1, 2, 4, 8, 16])
+    assert np.allclose(weights.errors_lsb, 0, atol=1e-9)
+    assert weights.gain_error == pytest.approx(0, abs=1e-12)
+    assert weights.lsb == pytest.approx(UNIT / 32)
+
+
+def test_coupling_to_plate9_raises_bit9(tmp_path):
+    weights = dacweights.read(with_lines(tmp_path, "Cw9 TOP plate9 2.2f"), VDD)
+    lsb = (1023 / 32 * UNIT + 2.2e-15) / 1023
+    assert weights.errors_lsb[9] == pytest.approx((16 * UNIT + 2.2e-15) / lsb - 512)
+    assert weights.errors_lsb[9] > 1.0
+    result, plates, _ = dacweights.figures(weights)
+    assert result["top_plate_ff"] == pytest.approx(2.2)
+    assert result["weight_error_lsb"] == pytest.approx(weights.errors_lsb[9])
+
+
+def test_coupling_to_lsb_lifts_the_lsb_array(tmp_path):
+    weights = dacweights.read(with_lines(tmp_path, "Cw9 TOP lsb 1f"), VDD)
+    assert weights.top_to_lsb == pytest.approx(1e-15)
+    assert weights.errors_lsb[4] > 0.5
+    assert weights.errors_lsb[9] < 0
+
+
+def test_lsb_to_ground_lowers_the_lsb_array(tmp_path):
+    weights = dacweights.read(with_lines(tmp_path, "Cw9 lsb VSS 4f"), VDD)
+    assert weights.errors_lsb[4] < 0
+    assert weights.top_to_lsb == 0
+
+
+def test_bit_line_weighs_vdd_over_vref(tmp_path):
+    weights = dacweights.read(with_lines(tmp_path, "Cw9 TOP B9 0.05f"), VDD)
+    ideal = dacweights.read(CASE, VDD)
+    added = weights.bits[9] - ideal.bits[9]
+    assert added == pytest.approx(0.05e-15 * VDD / dacweights.VREF_NOMINAL)
+    result, _, logic = dacweights.figures(weights)
+    assert result["top_logic_ff"] == pytest.approx(0.05)
+    assert "b9" in logic
+
+
+def test_falling_driver_net_takes_weight_away(tmp_path):
+    weights = dacweights.read(with_lines(tmp_path, "Cw9 TOP xsw3_gndon 0.1f"), VDD)
+    ideal = dacweights.read(CASE, VDD)
+    assert weights.bits[3] < ideal.bits[3]
+
+
+@pytest.mark.parametrize("first, second", [("0.1f", "0.3f"), ("0.3f", "0.1f")])
+def test_worst_plate_in_both_orders(tmp_path, first, second):
+    path = with_lines(tmp_path, f"Cw1 TOP plate7 {first}", f"Cw2 TOP plate2 {second}")
+    result, plates, _ = dacweights.figures(dacweights.read(path, VDD))
+    assert result["top_plate_ff"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("values, expected", [((-2.0, 1.0), -2.0), ((1.0, -2.0), -2.0),
+                                              ((0.5, -0.2), 0.5), ((-0.2, 0.5), 0.5)])
+def test_worst_keeps_the_sign(values, expected):
+    assert dacweights.worst(values) == expected
+
+
+def test_bpin_coupling_is_a_gain(tmp_path):
+    weights = dacweights.read(with_lines(tmp_path, "Cw9 TOP bpin 5f"), VDD)
+    assert weights.top_to_bpin == pytest.approx(5e-15)
+    assert weights.gain_error == pytest.approx(5e-15 / (192 * UNIT))
+    assert np.allclose(weights.errors_lsb, 0, atol=1e-9)
+
+
+def test_missing_dac_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(CASE.read_text().replace("ragtempsense_dac", "other_dac"))
+    with pytest.raises(ValueError, match="not defined"):
+        dacweights.read(path, VDD)
+
+
+def test_missing_plate_fails(tmp_path):
+    path = tmp_path / "dac.spice"
+    path.write_text(CASE.read_text().replace("Xcap0 lsb plate0", "Xcap0 lsb VSS"))
+    with pytest.raises(ValueError, match="plate0"):
+        dacweights.read(path, VDD)
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(ValueError, match="unreadable"):
+        dacweights.read(with_lines(tmp_path, "Cw9 TOP plate9 two"), VDD)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no netlist"):
+        dacweights.read(tmp_path / "none.spice", VDD)
+
+
+def test_command_without_netlist_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert dacweights.main() == 1
+    assert "must be set" in capsys.readouterr().out
+
+
+def test_command_prints_figures(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASE))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert dacweights.main() == 0
+    out = capsys.readouterr().out
+    assert "weight_error_lsb = " in out
+    assert "top_plate_ff = 0" in out
+
+
+def test_included_file_is_read(tmp_path):
+    top = tmp_path / "netlist.spice"
+    top.write_text(f".include {CASE}\n")
+    assert np.allclose(dacweights.read(top, VDD).errors_lsb, 0, atol=1e-9)
