@@ -71,9 +71,12 @@ gds-dac gds-comparator gds-buffer: gds-%:
 	@mkdir -p build/gds
 	$(PYTHON) layout/ragtempsense_$*.py build/gds/ragtempsense_$*.gds
 
-# layout picture for the docs
+# layout pictures for the docs, each block and the four side by side
 plot: gds
-	$(PYTHON) layout/plot_core.py build/gds/ragtempsense_core.gds doc/ragtempsense_core.png
+	for block in $(DRAWN); do \
+		$(PYTHON) layout/plot_layout.py build/gds/ragtempsense_$$block.gds doc/ragtempsense_$$block.png || exit 1; \
+	done
+	$(PYTHON) layout/plot_layout.py $(foreach block,$(DRAWN),build/gds/ragtempsense_$(block).gds) doc/ragtempsense_blocks.png
 
 # routed control picture for the docs
 plot_control: flow
