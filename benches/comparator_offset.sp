@@ -79,21 +79,29 @@ set t_step = "$&t_step"
 set supply = "$&supply"
 set veb1_level = "$&veb1_level"
 
-* bisect the VEB2 offset within 1 mV, 6 steps down to 16 uV
-* Every step reruns the sequence up to the B9 decision, with every bit 0, and moves only the
-* VEB2 source by alter. No step resets the circuit, so all steps see one mismatch draw, and
-* same_chip_uv compares the stage 1 storage voltage of the first and the last step.
-* An end of the span that no step reached is checked by one more step at that end.
-set span = 1m
+* bisect the VEB2 offset, first within 0.25 mV and then, if needed, out to 1 mV
+* Most samples lie well inside 0.25 mV, where four steps reach 16 uV. A sample whose DEC
+* never turned is checked at that end of the span, and one found beyond it is bisected
+* again between 0.25 and 1 mV in five steps. Every step reruns the sequence up to the B9
+* decision, with every bit 0, and moves only the VEB2 source by alter. No step resets the
+* circuit, so all steps see one mismatch draw, and same_chip_uv compares the stage 1
+* storage voltage of the first and the last step.
+set span = 250u
+set wide = 1m
 let low = -$span
 let high = $span
 set low = "$&low"
 set high = "$&high"
 set low_seen = 0
 set high_seen = 0
+set bracket = 1
+set stage = 1
+set steps = 4
 let step = 0
 set step = "$&step"
-while $step lt 6
+let taken = 0
+set taken = "$&taken"
+while $step lt $steps
   let middle = ($low + $high)/2
   let level = $veb1_level + middle
   set middle = "$&middle"
@@ -101,14 +109,14 @@ while $step lt 6
   tran $t_step $t_stop
   meas tran dec_middle find v(dec) at=$t_decide
   meas tran top_middle find v(top) at=$t_top
-  if $step eq 0
+  if $taken eq 0
     let stored = v(xcmp.out1p) - v(xcmp.out1n)
     meas tran stored_first find stored at=$t_store
     set stored_first = "$&stored_first"
     set top_first = "$&top_middle"
     set middle_first = "$middle"
   end
-  if $step eq 1
+  if $taken eq 1
     set top_second = "$&top_middle"
     set middle_second = "$middle"
   end
@@ -121,31 +129,58 @@ while $step lt 6
   end
   let step = $step + 1
   set step = "$&step"
-  echo "step $step: VEB2 offset $middle V, DEC $&dec_middle"
+  let taken = $taken + 1
+  set taken = "$&taken"
+  echo "step $taken: VEB2 offset $middle V, DEC $&dec_middle"
+
+  * check an end that no step reached, and widen past it once
+  if $step eq $steps
+    let edge = 0
+    if $low_seen eq 0
+      let edge = $low
+    end
+    if $high_seen eq 0
+      let edge = $high
+    end
+    * the wide search already knows its inner end
+    if ($stage eq 2) and (abs(edge) lt $wide/2)
+      let edge = 0
+    end
+    set edge = "$&edge"
+    if $edge ne 0
+      let level = $veb1_level + $edge
+      alter vveb2 dc = $&level
+      tran $t_step $t_stop
+      meas tran dec_edge find v(dec) at=$t_decide
+      let taken = $taken + 1
+      set taken = "$&taken"
+      echo "edge at $edge V: DEC $&dec_edge"
+      let beyond = (($edge lt 0) and (dec_edge lt $supply/2)) or (($edge gt 0) and (dec_edge gt $supply/2))
+      if beyond
+        if $stage eq 1
+          echo "offset beyond $span V, searching out to $wide V"
+          if $edge lt 0
+            let low = -$wide
+            let high = -$span
+          else
+            let low = $span
+            let high = $wide
+          end
+          set low = "$&low"
+          set high = "$&high"
+          set low_seen = 0
+          set high_seen = 0
+          set stage = 2
+          set steps = 9
+        else
+          set bracket = 0
+        end
+      end
+    end
+  end
 end
 let stored = v(xcmp.out1p) - v(xcmp.out1n)
 meas tran stored_last find stored at=$t_store
-set bracket = 1
-if $low_seen eq 0
-  let level = $veb1_level - $span
-  alter vveb2 dc = $&level
-  tran $t_step $t_stop
-  meas tran dec_end find v(dec) at=$t_decide
-  echo "low end: DEC $&dec_end"
-  if dec_end lt $supply/2
-    set bracket = 0
-  end
-end
-if $high_seen eq 0
-  let level = $veb1_level + $span
-  alter vveb2 dc = $&level
-  tran $t_step $t_stop
-  meas tran dec_end find v(dec) at=$t_decide
-  echo "high end: DEC $&dec_end"
-  if dec_end gt $supply/2
-    set bracket = 0
-  end
-end
 let gain_top = ($top_second - $top_first)/($middle_second - $middle_first)
 set gain_top = "$&gain_top"
 

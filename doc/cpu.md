@@ -31,8 +31,9 @@ CPU-minutes that the run took, and the planted faults take most of the rest.
 | dem | 1 | 1.2 | new |
 | logic, noise, startup, flow | 9 | 0.4 | not measured |
 
-The offset search now bisects within ±1 mV in six transients, against twelve within ±5 mV,
-which halved its cost. The power bench measures the first conversion after START, which ends
+The offset search bisected within ±1 mV in six transients, against twelve within ±5 mV,
+which halved its cost. It now starts within ±0.25 mV and takes four transients for a sample
+inside that span, widening to ±1 mV only for a sample beyond it. The power bench measures the first conversion after START, which ends
 the run at 18.6 clock periods instead of 32.6. The agreement's nominal chip takes its comparator
 offset from one search without mismatch rather than ten mismatch samples, which would have cost
 about 9 more CPU-minutes over its nine points. The five mismatch conversions (row

@@ -28,3 +28,22 @@ the first two steps, which are 0.5 mV apart. In two samples at ss_cold in fast m
 signoff/ragtempsense.toml comparator_offset --corner ss_cold --schematic --samples 2 --at
 lpmode=0`) every end was reached by a step, so each sample took six transients and 8 CPU-seconds,
 against about 20 before.
+
+## Two-stage bracket
+
+Every offset seen so far lies within ±0.1 mV at the VEB2 source, so the first four steps of a
+±1 mV search only narrowed a span the offset was never near. The search now starts within
+±0.25 mV and bisects four times from 0, to the same 16 uV at the source. When every step turned
+DEC the same way, one transient at that end of the span checks whether the offset lies beyond it,
+and an offset found beyond 0.25 mV is bisected five more times between 0.25 and 1 mV (12 uV).
+Past 1 mV the row still fails with 99 mV. The TOP gain now comes from two steps 0.125 mV apart.
+
+The three paths were tried at tt in fast mode, on the schematic comparator, by moving the VEB1
+source of a copy of the bench (`signoff sim signoff/ragtempsense.toml comparator_offset --corner
+tt --samples 0 --at lpmode=0`):
+
+| VEB1 moved by | Transients | Offset at TOP | CPU |
+|---|---|---|---|
+| 0 | 4 | −0.0125 mV | 11.7 s |
+| +0.5 mV | 10 | +0.393 mV (0.496 mV at the source, 0.484 mV expected) | 22.9 s |
+| −1.5 mV | 11 | 99 mV, outside the span | 23.0 s |
