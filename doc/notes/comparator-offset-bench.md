@@ -31,7 +31,7 @@ against about 20 before.
 
 ## Two-stage bracket
 
-Every offset seen so far lies within ±0.1 mV at the VEB2 source, so the first four steps of a
+Every offset in the table above lies within ±0.1 mV at the VEB2 source, so the first steps of a
 ±1 mV search only narrowed a span the offset was never near. The search now starts within
 ±0.25 mV and bisects four times from 0, to the same 16 uV at the source. When every step turned
 DEC the same way, one transient at that end of the span checks whether the offset lies beyond it,
