@@ -1,7 +1,5 @@
 ragtempsense reference buffer loop gain and MSB settling
 
-* The amplifier inside the buffer is not a listed cell, so signoff brings in no file for it. Read it here.
-.include cells/ragtempsense_buffer.spice
 .include iptat.inc
 
 .param lpmode=0
@@ -27,10 +25,10 @@ Vdd vdd 0 {vdd}
 * core
 Xcore vdd 0 veb1 veb2 ibuf ibcmp 0 ragtempsense_core
 
-* buffer amplifier, loop broken at its output
+* buffer, loop broken at its output before INN
 * Tian's double injection: Vinj in series and Iinj into the amplifier side, both zero at DC, so the
 * operating point and the transient see the closed follower.
-Xamp vdd 0 veb2 vref ampout ibuf lp ragtempsense_buffer_amp
+Xbuffer vdd 0 veb2 vref ampout ibuf lp ragtempsense_buffer
 Vinj vref ampout dc 0 ac 0
 Iinj 0 ampout dc 0 ac 0
 

@@ -5,8 +5,8 @@
 * sensor core and bias
 Xcore VDD VSS veb1 veb2 ibuf ibcmp swap_drv ragtempsense_core
 
-* reference buffer, V_EB2 onto the DAC bottom plates
-Xbuffer VDD VSS veb2 vref ibuf lp_drv ragtempsense_buffer
+* reference buffer, V_EB2 onto the DAC bottom plates, its INN on VREF
+Xbuffer VDD VSS veb2 vref vref ibuf lp_drv ragtempsense_buffer
 
 * capacitor DAC
 Xdac VDD VSS veb1 veb2 vref vcm top sample_drv toprst_drv b9_drv b8_drv b7_drv b6_drv b5_drv b4_drv b3_drv b2_drv b1_drv b0_drv ragtempsense_dac

@@ -335,7 +335,7 @@ def core_deck(header, netlist, vdd, swap=False):
              f".include {IPTAT.resolve()}",
              "Vsupply vdd 0 {vdd}",
              "Xcore vdd 0 veb1 veb2 ibuf ibcmp swap ragtempsense_core",
-             "Xbuffer vdd 0 veb2 vref ibuf lp ragtempsense_buffer",
+             "Xbuffer vdd 0 veb2 vref vref ibuf lp ragtempsense_buffer",
              "Xcmpbias ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 "
              "pd=8.58 ps=8.58",
              # LP is a static level in an operating point, so it comes through a resistor
