@@ -25,54 +25,58 @@ X2 top bottom ragtempsense_dac_units8
 * bottom-plate switch with break-before-make driver
 * Each side's driver rises through a long PMOS and falls through a short NMOS, so the open switch
 * always opens before the other one closes.
+* The source and drain strips beside a short gate are drawn 0.64 um wide, so that the gate contact
+* rises between them into the routing channel, and the long PMOS have 0.36 um contact regions.
+* ad, as, pd and ps follow the drawing.
 .subckt ragtempsense_dac_switch VDD VSS VREF BIT PLATE wref=1 wgnd=0.84
-XNg gndon BIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPg gndon BIT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow rise
-XNi bitb BIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPi bitb BIT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNr refon bitb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPr refon bitb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow rise
-XSr PLATE refon VREF VSS sky130_fd_pr__nfet_01v8_lvt W={wref} L=0.15 nf=1 ad={0.29*wref} as={0.29*wref} pd={2*wref+0.58} ps={2*wref+0.58}  $ lvt: VREF up to 0.78 V at 1.62 V
-XSg PLATE gndon VSS VSS sky130_fd_pr__nfet_01v8 W={wgnd} L=0.15 nf=1 ad={0.29*wgnd} as={0.29*wgnd} pd={2*wgnd+0.58} ps={2*wgnd+0.58}
-Cwire_plate PLATE VSS 3f  $ wire estimate
+XNg gndon BIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XPg gndon BIT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.151 as=0.151 pd=1.56 ps=1.56  $ slow rise
+XNi bitb BIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XPi bitb BIT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XNr refon bitb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XPr refon bitb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.151 as=0.151 pd=1.56 ps=1.56  $ slow rise
+XSr PLATE refon VREF VSS sky130_fd_pr__nfet_01v8_lvt W={wref} L=0.15 nf=1 ad={0.64*wref} as={0.64*wref} pd={2*wref+1.28} ps={2*wref+1.28}  $ lvt: VREF up to 0.78 V at 1.62 V
+XSg PLATE gndon VSS VSS sky130_fd_pr__nfet_01v8 W={wgnd} L=0.15 nf=1 ad={0.64*wgnd} as={0.64*wgnd} pd={2*wgnd+1.28} ps={2*wgnd+1.28}
 .ends ragtempsense_dac_switch
 
 .subckt ragtempsense_dac VDD VSS VEB1 VEB2 VREF VCM TOP SAMPLE TOPRST B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
 
 * sample phases, break before make
 * A NOR pair with two inverters of delay in each loop keeps VEB1 and VEB2 apart.
-XNs sampleb SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPs sampleb SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNa1 phase1 sampleb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNa2 phase1 phase2d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPa1 phase1x sampleb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPa2 phase1 phase2d phase1x VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNb1 phase2 SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNb2 phase2 phase1d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPb1 phase2x SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPb2 phase2 phase1d phase2x VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNd1 phase1i phase1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPd1 phase1i phase1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNd2 phase1d phase1i VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPd2 phase1d phase1i VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNd3 phase2i phase2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPd3 phase2i phase2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNd4 phase2d phase2i VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPd4 phase2d phase2i VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNs sampleb SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XPs sampleb SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XNa1 phase1 sampleb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XNa2 phase1 phase2d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XPa1 phase1x sampleb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XPa2 phase1 phase2d phase1x VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XNb1 phase2 SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XNb2 phase2 phase1d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XPb1 phase2x SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XPb2 phase2 phase1d phase2x VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XNd1 phase1i phase1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XPd1 phase1i phase1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XNd2 phase1d phase1i VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XPd2 phase1d phase1i VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XNd3 phase2i phase2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XPd3 phase2i phase2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XNd4 phase2d phase2i VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XPd4 phase2d phase2i VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
 
 * input capacitor switches
-XSveb1 bpin phase1d VEB1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4.8 pF in 30 ns
-XSveb2 bpin phase2d VEB2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSveb1a bpin phase1d VEB1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28  $ 4.8 pF in 30 ns, two of W=1
+XSveb1b bpin phase1d VEB1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
+XSveb2a bpin phase2d VEB2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
+XSveb2b bpin phase2d VEB2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 
 * TOP and LSB-node reset to VCM
 * The comparator's INN dummy copies the TOP gate at the same switch-to-capacitance ratio, so
 * both sides take the same injection per farad when TOPRST falls.
-XNt toprstb TOPRST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPt toprstb TOPRST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XStopn TOP TOPRST VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate pair: VCM 0.65 to 1.0 V
-XStopp TOP toprstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSlsbn lsb TOPRST VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSlsbp lsb toprstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNt toprstb TOPRST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XPt toprstb TOPRST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.538 as=0.538 pd=2.96 ps=2.96
+XStopn TOP TOPRST VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28  $ gate pair: VCM 0.65 to 1.0 V
+XStopp TOP toprstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
+XSlsbn lsb TOPRST VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
+XSlsbp lsb toprstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.269 as=0.269 pd=2.12 ps=2.12
 
 * input capacitor, 192 units
 Xin0 TOP bpin ragtempsense_dac_units16
@@ -101,7 +105,8 @@ Xsw6 VDD VSS VREF B6 plate6 ragtempsense_dac_switch wref=0.42 wgnd=0.42
 Xsw5 VDD VSS VREF B5 plate5 ragtempsense_dac_switch wref=0.42 wgnd=0.42
 
 * bridge
-* One unit against the 31 LSB units weighs each of them at exactly 1/32, so no termination unit is placed.
+* One unit against the 31 LSB units weighs each of them at 1/32, less lsb's own wiring to fixed nodes
+* (about 11 fF as drawn, 1.4 %), so no termination unit is placed.
 Xbridge TOP lsb sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * LSB array on the bridge node
@@ -115,13 +120,5 @@ Xsw3 VDD VSS VREF B3 plate3 ragtempsense_dac_switch wref=1 wgnd=0.84
 Xsw2 VDD VSS VREF B2 plate2 ragtempsense_dac_switch wref=0.42 wgnd=0.42
 Xsw1 VDD VSS VREF B1 plate1 ragtempsense_dac_switch wref=0.42 wgnd=0.42
 Xsw0 VDD VSS VREF B0 plate0 ragtempsense_dac_switch wref=0.42 wgnd=0.42
-
-* estimated wire loads
-Cwire_top TOP VSS 60f
-Cwire_lsb lsb VSS 4f
-Cwire_bpin bpin VSS 40f
-Cwire_vref VREF VSS 40f
-Cwire_veb1 VEB1 VSS 15f
-Cwire_veb2 VEB2 VSS 15f
 
 .ends ragtempsense_dac

@@ -37,8 +37,25 @@ class Weights:
     c_in: float             # effective capacitance of bpin onto TOP, F
     lsb: float              # the DAC's own LSB, F: the sum of the bit weights over 1023
     couplings: dict         # parasitic capacitance from TOP to each other net, F
+    units: dict             # MIM units from TOP to each net
     top_to_lsb: float       # parasitic TOP to lsb beside the bridge, F
     top_to_bpin: float      # parasitic TOP to bpin beside C_in, F
+
+    @property
+    def unit_share(self):
+        """Parasitic from TOP per MIM unit on TOP, over every net that has units on TOP.
+
+        Each unit's top-plate wiring couples to its own bottom plate, so every weight carries
+        a share in proportion to its units, which leaves the ratios as they are.
+        """
+        count = sum(self.units.values())
+        if not count:
+            return 0.0
+        return sum(self.couplings.get(net, 0.0) for net in self.units) / count
+
+    def beyond_share(self, net):
+        """Parasitic from TOP to net beyond its units' share, F."""
+        return self.couplings.get(net, 0.0) - self.units.get(net, 0) * self.unit_share
 
     @property
     def errors_lsb(self):
@@ -144,6 +161,19 @@ def bit_nets(net):
     return None
 
 
+def unit_counts(found):
+    """MIM devices from TOP to each net, in units of the largest count's size."""
+    sizes = {}
+    for a, b, value, mim_device in found:
+        if mim_device and "top" in (a, b) and a != b:
+            other = b if a == "top" else a
+            sizes.setdefault(other, []).append(value)
+    if not sizes:
+        return {}
+    unit = min(min(values) for values in sizes.values())
+    return {net: round(sum(values) / unit) for net, values in sizes.items()}
+
+
 def solve(found, vdd, vref=VREF_NOMINAL):
     """Weights with TOP and lsb floating and every other net driven."""
     total = {}
@@ -172,10 +202,10 @@ def solve(found, vdd, vref=VREF_NOMINAL):
         found_bit = bit_nets(net)
         if found_bit:
             bits[found_bit[0]] += found_bit[1] * coupling[net] * vdd / vref
-    parasitic = {n: total[tuple(sorted(("top", n)))][0] for n in driven
+    parasitic = {n: total[tuple(sorted(("top", n)))][0] for n in set(driven) | {"lsb"}
                  if tuple(sorted(("top", n))) in total}
     return Weights(bits=bits, c_in=coupling["bpin"], lsb=bits.sum() / (2 ** BITS - 1),
-                   couplings=parasitic,
+                   couplings=parasitic, units=unit_counts(found),
                    top_to_lsb=total.get(("lsb", "top"), (0.0, 0.0))[0],
                    top_to_bpin=parasitic.get("bpin", 0.0))
 
@@ -191,6 +221,10 @@ def logic_lines(weights):
             if n not in STILL and n not in ("bpin", "lsb") and not n.startswith("plate")}
 
 
+def plate_excess(weights):
+    return {f"plate{i}": weights.beyond_share(f"plate{i}") for i in range(BITS)}
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = list(values)
@@ -200,14 +234,15 @@ def worst(values):
 
 
 def figures(weights):
-    plates = {f"plate{i}": weights.couplings.get(f"plate{i}", 0.0) for i in range(BITS)}
+    plates = plate_excess(weights)
     logic = logic_lines(weights)
     result = {"weight_error_lsb": worst(weights.errors_lsb),
               "gain_error_pct": 100 * weights.gain_error,
-              "top_plate_ff": max(plates.values()) * 1e15,
+              "top_plate_ff": worst(plates.values()) * 1e15,
               "top_logic_ff": max(logic.values(), default=0.0) * 1e15,
-              "top_lsb_ff": weights.top_to_lsb * 1e15,
-              "top_bpin_ff": weights.top_to_bpin * 1e15,
+              "top_lsb_ff": weights.beyond_share("lsb") * 1e15,
+              "top_bpin_ff": weights.beyond_share("bpin") * 1e15,
+              "unit_share_ff": weights.unit_share * 1e15,
               "lsb_ff": weights.lsb * 1e15}
     for i, error in enumerate(weights.errors_lsb):
         result[f"bit{i}_error_lsb"] = error
@@ -229,8 +264,10 @@ def main():
         return 1
 
     # couplings onto TOP, largest first
-    for net, value in sorted(plates.items(), key=lambda item: -item[1]):
-        print(f"dac_weights: TOP to {net} {value * 1e15:.4f} fF")
+    for net in sorted(plates, key=lambda net: -abs(plates[net])) + ["lsb", "bpin"]:
+        raw = weights.couplings.get(net, 0.0)
+        print(f"dac_weights: TOP to {net} {raw * 1e15:.4f} fF over {weights.units.get(net, 0)} "
+              f"units, {weights.beyond_share(net) * 1e15:+.4f} fF beyond their share")
     for net, value in sorted(logic.items(), key=lambda item: -item[1])[:8]:
         print(f"dac_weights: TOP to {net} {value * 1e15:.4f} fF")
     for name, value in result.items():

@@ -33,13 +33,29 @@ def test_coupling_to_plate9_raises_bit9(tmp_path):
     assert weights.errors_lsb[9] == pytest.approx((16 * UNIT + 2.2e-15) / lsb - 512)
     assert weights.errors_lsb[9] > 1.0
     result, plates, _ = dacweights.figures(weights)
-    assert result["top_plate_ff"] == pytest.approx(2.2)
+    assert result["top_plate_ff"] == pytest.approx(2.2 - 16 * 2.2 / 224)
     assert result["weight_error_lsb"] == pytest.approx(weights.errors_lsb[9])
+
+
+def test_share_of_every_unit_leaves_the_weights_binary(tmp_path):
+    share = 0.3e-15
+    lines = [f"Cs{k} TOP {net} {count * share!r}" for k, (net, count) in enumerate(
+        [("bpin", 192), ("plate9", 16), ("plate8", 8), ("plate7", 4), ("plate6", 2),
+         ("plate5", 1), ("lsb", 1)])]
+    weights = dacweights.read(with_lines(tmp_path, *lines), VDD)
+    assert weights.unit_share == pytest.approx(share)
+    assert weights.units["bpin"] == 192 and weights.units["plate9"] == 16
+    # only the bridge's share reaches the LSB array, which moves it by a few thousandths
+    assert np.abs(weights.errors_lsb).max() < 0.01
+    result, plates, _ = dacweights.figures(weights)
+    for name in ("top_plate_ff", "top_lsb_ff", "top_bpin_ff"):
+        assert result[name] == pytest.approx(0, abs=1e-9)
 
 
 def test_coupling_to_lsb_lifts_the_lsb_array(tmp_path):
     weights = dacweights.read(with_lines(tmp_path, "Cw9 TOP lsb 1f"), VDD)
     assert weights.top_to_lsb == pytest.approx(1e-15)
+    assert weights.beyond_share("lsb") == pytest.approx(1e-15 * (1 - 1 / 224))
     assert weights.errors_lsb[4] > 0.5
     assert weights.errors_lsb[9] < 0
 
@@ -70,7 +86,9 @@ def test_falling_driver_net_takes_weight_away(tmp_path):
 def test_worst_plate_in_both_orders(tmp_path, first, second):
     path = with_lines(tmp_path, f"Cw1 TOP plate7 {first}", f"Cw2 TOP plate2 {second}")
     result, plates, _ = dacweights.figures(dacweights.read(path, VDD))
-    assert result["top_plate_ff"] == pytest.approx(0.3)
+    # plate7 has four units on TOP and plate2 none, so only plate7 gives up a share
+    expected = 0.3 if second == "0.3f" else 0.3 - 4 * 0.3 / 224
+    assert result["top_plate_ff"] == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("values, expected", [((-2.0, 1.0), -2.0), ((1.0, -2.0), -2.0),
@@ -82,6 +100,7 @@ def test_worst_keeps_the_sign(values, expected):
 def test_bpin_coupling_is_a_gain(tmp_path):
     weights = dacweights.read(with_lines(tmp_path, "Cw9 TOP bpin 5f"), VDD)
     assert weights.top_to_bpin == pytest.approx(5e-15)
+    assert weights.beyond_share("bpin") == pytest.approx(5e-15 * (1 - 192 / 224))
     assert weights.gain_error == pytest.approx(5e-15 / (192 * UNIT))
     assert np.allclose(weights.errors_lsb, 0, atol=1e-9)
 
@@ -123,6 +142,7 @@ def test_command_prints_figures(monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "weight_error_lsb = " in out
     assert "top_plate_ff = 0" in out
+    assert "TOP to plate9 0.0000 fF over 16 units" in out
 
 
 def test_included_file_is_read(tmp_path):
