@@ -2,6 +2,10 @@
 
 .subckt ragtempsense_comparator VDD VSS INP INN VCM IB AZ1 AZ2 TOPRST LATCH LP DEC
 
+* Sizes and junction areas follow layout/ragtempsense_comparator.py. Its dummy fingers have
+* every terminal on their own rail, so LVS drops them and they are not listed here. Each
+* resistor is the drawn chain of equal res_high_po segments joined on metal 1.
+
 * local drivers and complements
 XDlp0 lp_b LP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDlp1 lp_b LP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -35,13 +39,22 @@ XB2 bias_fast lp_d VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as
 * the resistor, VCM took about 4 us to pull TOP and INN back after a disturbance, longer than
 * the sampling phase in fast mode.
 XV0 pbias IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half unit, 0.5 uA
-XV1 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, so the sources below need little headroom
-XV2 vcm_gate pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ two copies, 1 uA, 0.24 V from VDD at ss and 0 C
-XV3 vcm_gate pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XV7 vcm_gate vcm_gate vcm_level VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of the follower, wide for weak inversion and headroom
-XV4 vcm_level vcm_level vcm_source VSS sky130_fd_pr__nfet_01v8_lvt W=7.5 L=1.5 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58  $ stage 1 density at 1 uA
-XV5 vcm_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250  $ 250 kohm
-XV8 VDD vcm_gate VCM VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 45 kohm at 1 uA, so 0.6 us on TOP and INN
+XV1 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ wide, so the sources below need little headroom
+XV2 vcm_gate pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ two copies, 1 uA, 0.24 V from VDD at ss and 0 C
+XV3 vcm_gate pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XV7 vcm_gate vcm_gate vcm_level VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ copy of the follower, wide for weak inversion and headroom
+XV4 vcm_level vcm_level vcm_source VSS sky130_fd_pr__nfet_01v8_lvt W=7.5 L=1.5 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16  $ stage 1 density at 1 uA
+XV5_1 vcm_source v5_1 VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ 250 kohm
+XV5_2 v5_1 v5_2 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XV5_3 v5_2 v5_3 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XV5_4 v5_3 v5_4 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XV5_5 v5_4 v5_5 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XV5_6 v5_5 v5_6 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XV5_7 v5_6 v5_7 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XV5_8 v5_7 v5_8 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XV5_9 v5_8 v5_9 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XV5_10 v5_9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XV8 VDD vcm_gate VCM VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ 45 kohm at 1 uA, so 0.6 us on TOP and INN
 XV9 VCM IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA unit, equal to the diode current
 XV6 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF takes the first charge when TOP and INN reconnect
 
@@ -85,12 +98,55 @@ XT115 tail1 bias_fast VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.
 * stage 1 pair and loads
 * The loads follow LP: the upper segment is shorted in fast mode and gives the fourfold
 * resistance at quarter current, so the gain stays about 18 in both modes.
-XA10 out1n INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ lvt for low flicker, wide for weak inversion
-XA11 out1p INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XR10 load1n out1n VSS sky130_fd_pr__res_high_po w=0.35 l=125.5  $ 126 kohm, 4 of the 8 uA
-XR11 load1p out1p VSS sky130_fd_pr__res_high_po w=0.35 l=125.5
-XR12 VDD load1n VSS sky130_fd_pr__res_high_po w=0.35 l=379  $ 378 kohm more at quarter current
-XR13 VDD load1p VSS sky130_fd_pr__res_high_po w=0.35 l=379
+* Each pair device is two halves on the diagonals of a cross-coupled quad.
+XA10a out1n INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=1.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74  $ lvt for low flicker, wide for weak inversion
+XA10b out1n INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=1.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XA11a out1p INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=1.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XA11b out1p INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=1.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XR10_1 load1n r10_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.915  $ 126 kohm, 4 of the 8 uA
+XR10_2 r10_1 r10_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR10_3 r10_2 r10_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR10_4 r10_3 r10_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR10_5 r10_4 r10_5 VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR10_6 r10_5 out1n VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR11_1 load1p r11_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR11_2 r11_1 r11_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR11_3 r11_2 r11_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR11_4 r11_3 r11_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR11_5 r11_4 r11_5 VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR11_6 r11_5 out1p VSS sky130_fd_pr__res_high_po w=0.35 l=20.915
+XR12_1 VDD r12_1 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69  $ 378 kohm more at quarter current
+XR12_2 r12_1 r12_2 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_3 r12_2 r12_3 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_4 r12_3 r12_4 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_5 r12_4 r12_5 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_6 r12_5 r12_6 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_7 r12_6 r12_7 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_8 r12_7 r12_8 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_9 r12_8 r12_9 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_10 r12_9 r12_10 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_11 r12_10 r12_11 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_12 r12_11 r12_12 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_13 r12_12 r12_13 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_14 r12_13 r12_14 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_15 r12_14 r12_15 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR12_16 r12_15 load1n VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_1 VDD r13_1 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_2 r13_1 r13_2 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_3 r13_2 r13_3 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_4 r13_3 r13_4 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_5 r13_4 r13_5 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_6 r13_5 r13_6 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_7 r13_6 r13_7 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_8 r13_7 r13_8 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_9 r13_8 r13_9 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_10 r13_9 r13_10 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_11 r13_10 r13_11 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_12 r13_11 r13_12 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_13 r13_12 r13_13 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_14 r13_13 r13_14 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_15 r13_14 r13_15 VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
+XR13_16 r13_15 load1p VSS sky130_fd_pr__res_high_po w=0.35 l=23.69
 XS10 load1n lp_d VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few kohm against 126 kohm
 XS11 load1p lp_d VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC10 out1p out1n sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ sets the noise bandwidth, 1.5 MHz for both stages
@@ -108,12 +164,166 @@ XT22 tail2 bias_fast VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.1
 XT23 tail2 bias_fast VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * stage 2 pair and loads
-XA20 out2n in2p tail2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ small gates against the storage capacitors
-XA21 out2p in2n tail2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR20 load2n out2n VSS sky130_fd_pr__res_high_po w=0.35 l=518  $ 516 kohm, 1 of the 2 uA
-XR21 load2p out2p VSS sky130_fd_pr__res_high_po w=0.35 l=518
-XR22 VDD load2n VSS sky130_fd_pr__res_high_po w=0.35 l=1556  $ 1.55 Mohm more at quarter current
-XR23 VDD load2p VSS sky130_fd_pr__res_high_po w=0.35 l=1556
+XA20a out2n in2p tail2 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ small gates against the storage capacitors
+XA20b out2n in2p tail2 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA21a out2p in2n tail2 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XA21b out2p in2n tail2 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR20_1 load2n r20_1 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9  $ 516 kohm, 1 of the 2 uA
+XR20_2 r20_1 r20_2 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_3 r20_2 r20_3 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_4 r20_3 r20_4 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_5 r20_4 r20_5 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_6 r20_5 r20_6 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_7 r20_6 r20_7 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_8 r20_7 r20_8 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_9 r20_8 r20_9 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_10 r20_9 r20_10 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_11 r20_10 r20_11 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_12 r20_11 r20_12 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_13 r20_12 r20_13 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_14 r20_13 r20_14 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_15 r20_14 r20_15 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_16 r20_15 r20_16 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_17 r20_16 r20_17 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_18 r20_17 r20_18 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_19 r20_18 r20_19 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR20_20 r20_19 out2n VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_1 load2p r21_1 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_2 r21_1 r21_2 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_3 r21_2 r21_3 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_4 r21_3 r21_4 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_5 r21_4 r21_5 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_6 r21_5 r21_6 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_7 r21_6 r21_7 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_8 r21_7 r21_8 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_9 r21_8 r21_9 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_10 r21_9 r21_10 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_11 r21_10 r21_11 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_12 r21_11 r21_12 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_13 r21_12 r21_13 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_14 r21_13 r21_14 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_15 r21_14 r21_15 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_16 r21_15 r21_16 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_17 r21_16 r21_17 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_18 r21_17 r21_18 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_19 r21_18 r21_19 VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR21_20 r21_19 out2p VSS sky130_fd_pr__res_high_po w=0.35 l=25.9
+XR22_1 VDD r22_1 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83  $ 1.55 Mohm more at quarter current
+XR22_2 r22_1 r22_2 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_3 r22_2 r22_3 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_4 r22_3 r22_4 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_5 r22_4 r22_5 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_6 r22_5 r22_6 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_7 r22_6 r22_7 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_8 r22_7 r22_8 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_9 r22_8 r22_9 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_10 r22_9 r22_10 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_11 r22_10 r22_11 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_12 r22_11 r22_12 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_13 r22_12 r22_13 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_14 r22_13 r22_14 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_15 r22_14 r22_15 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_16 r22_15 r22_16 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_17 r22_16 r22_17 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_18 r22_17 r22_18 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_19 r22_18 r22_19 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_20 r22_19 r22_20 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_21 r22_20 r22_21 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_22 r22_21 r22_22 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_23 r22_22 r22_23 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_24 r22_23 r22_24 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_25 r22_24 r22_25 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_26 r22_25 r22_26 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_27 r22_26 r22_27 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_28 r22_27 r22_28 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_29 r22_28 r22_29 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_30 r22_29 r22_30 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_31 r22_30 r22_31 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_32 r22_31 r22_32 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_33 r22_32 r22_33 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_34 r22_33 r22_34 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_35 r22_34 r22_35 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_36 r22_35 r22_36 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_37 r22_36 r22_37 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_38 r22_37 r22_38 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_39 r22_38 r22_39 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_40 r22_39 r22_40 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_41 r22_40 r22_41 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_42 r22_41 r22_42 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_43 r22_42 r22_43 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_44 r22_43 r22_44 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_45 r22_44 r22_45 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_46 r22_45 r22_46 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_47 r22_46 r22_47 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_48 r22_47 r22_48 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_49 r22_48 r22_49 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_50 r22_49 r22_50 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_51 r22_50 r22_51 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_52 r22_51 r22_52 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_53 r22_52 r22_53 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_54 r22_53 r22_54 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_55 r22_54 r22_55 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_56 r22_55 r22_56 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_57 r22_56 r22_57 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR22_58 r22_57 load2n VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_1 VDD r23_1 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_2 r23_1 r23_2 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_3 r23_2 r23_3 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_4 r23_3 r23_4 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_5 r23_4 r23_5 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_6 r23_5 r23_6 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_7 r23_6 r23_7 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_8 r23_7 r23_8 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_9 r23_8 r23_9 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_10 r23_9 r23_10 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_11 r23_10 r23_11 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_12 r23_11 r23_12 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_13 r23_12 r23_13 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_14 r23_13 r23_14 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_15 r23_14 r23_15 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_16 r23_15 r23_16 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_17 r23_16 r23_17 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_18 r23_17 r23_18 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_19 r23_18 r23_19 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_20 r23_19 r23_20 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_21 r23_20 r23_21 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_22 r23_21 r23_22 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_23 r23_22 r23_23 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_24 r23_23 r23_24 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_25 r23_24 r23_25 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_26 r23_25 r23_26 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_27 r23_26 r23_27 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_28 r23_27 r23_28 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_29 r23_28 r23_29 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_30 r23_29 r23_30 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_31 r23_30 r23_31 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_32 r23_31 r23_32 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_33 r23_32 r23_33 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_34 r23_33 r23_34 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_35 r23_34 r23_35 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_36 r23_35 r23_36 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_37 r23_36 r23_37 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_38 r23_37 r23_38 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_39 r23_38 r23_39 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_40 r23_39 r23_40 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_41 r23_40 r23_41 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_42 r23_41 r23_42 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_43 r23_42 r23_43 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_44 r23_43 r23_44 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_45 r23_44 r23_45 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_46 r23_45 r23_46 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_47 r23_46 r23_47 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_48 r23_47 r23_48 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_49 r23_48 r23_49 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_50 r23_49 r23_50 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_51 r23_50 r23_51 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_52 r23_51 r23_52 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_53 r23_52 r23_53 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_54 r23_53 r23_54 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_55 r23_54 r23_55 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_56 r23_55 r23_56 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_57 r23_56 r23_57 VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
+XR23_58 r23_57 load2p VSS sky130_fd_pr__res_high_po w=0.35 l=26.83
 XS20 load2n lp_d VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS21 load2p lp_d VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC20 out2p out2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 32 fF
@@ -172,29 +382,5 @@ XQ13 DEC hold_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.
 XQ14 hold_load hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ balances the output inverter
 XQ15 hold_load hold VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* estimated wire loads
-Cwire_out1p out1p VSS 10f
-Cwire_out1n out1n VSS 10f
-Cwire_in2p in2p VSS 3f
-Cwire_in2n in2n VSS 3f
-Cwire_out2p out2p VSS 5f
-Cwire_out2n out2n VSS 5f
-Cwire_latp latp VSS 2f
-Cwire_latn latn VSS 2f
-Cwire_tail1 tail1 VSS 5f
-Cwire_tail2 tail2 VSS 3f
-Cwire_ib IB VSS 10f
-Cwire_bias_fast bias_fast VSS 10f
-Cwire_pbleed pbleed VSS 5f
-Cwire_vcm VCM VSS 10f
-Cwire_vcm_gate vcm_gate VSS 3f
-Cwire_vcm_level vcm_level VSS 3f
-Cwire_inn INN VSS 20f
-Cwire_qp qp VSS 2f
-Cwire_qn qn VSS 2f
-Cwire_az1 az1_d VSS 3f
-Cwire_az2 az2_d VSS 3f
-Cwire_latch latch_d VSS 3f
-Cwire_dec DEC VSS 3f
 
 .ends ragtempsense_comparator

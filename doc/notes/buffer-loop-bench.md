@@ -15,3 +15,7 @@ The transient resets TOP, releases it, and then raises B9 alone, with all other 
 ## Bias check
 
 iptat_ua is the current in the core's degeneration resistor, read through the replica chain of benches/iptat.inc at the run's corner and temperature. It agrees with the drain current of the buffer's own XMREF, which carries the core's IBUF output, to four digits at tt (0.9974 uA). When the core rests outside 0.5 to 2 uA, the deck prints -1 for the phase margin and the crossover and 100 % for the settling error.
+
+Since the buffer was drawn, the listed cell `ragtempsense_buffer` is the amplifier itself, with INN
+as a port, and the analog level closes the follower. The deck instantiates the listed cell, opens
+the loop between OUT and INN, and no longer reads the schematic file.
