@@ -117,10 +117,11 @@ def main():
         offsets, currents = model.comparator_offsets(simulator, [None], lpmodes=(0,))
         print("agreement: core and buffer operating point for the model")
         core = model.run_core(simulator, "core", [temperature])
-        print("agreement: bit weights from the DAC netlist")
-        unit = model.dacweights.mim(3.5, 3.5)
-        dac = model.read_dac(cells, simulator.vdd)
-    except (model.SimulationError, ValueError, KeyError) as error:
+        print("agreement: bit weights from the DAC netlist at this corner's MIM")
+        ca, dw = model.dacweights.corner_mim(header)
+        unit = model.dacweights.mim(3.5, 3.5, ca, dw)
+        dac = model.read_dac(cells, simulator.vdd, unit)
+    except (model.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"agreement: {error}")
         return 1
     veb1, veb2, vref = (float(core[key][0]) for key in ("veb1", "veb2", "vref_fast"))

@@ -68,8 +68,30 @@ class Weights:
         return self.c_in / (CODE_SPAN * self.lsb) - 1.0
 
 
-def mim(w, l):
-    return MIM_CA * (w + MIM_DW) * (l + MIM_DW)
+def mim(w, l, ca=MIM_CA, dw=MIM_DW):
+    return ca * (w + dw) * (l + dw)
+
+
+def corner_mim(header):
+    """The MIM's area capacitance and width bias at the corner of a signoff header."""
+    text = Path(header).read_text()
+    factor = re.search(r"^\.param\s+corner_factor\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    included = re.search(r"^\.include\s+(\S*parameters_cap_\w+\.spice)", text, re.MULTILINE)
+    if not factor or not included:
+        raise ValueError(f"{header} names no corner_factor or no capacitor parameter file")
+    parameter_file = Path(included.group(1))
+    if not parameter_file.is_absolute():
+        parameter_file = Path(header).parent / parameter_file
+    parameters_text = parameter_file.read_text()
+    values = []
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([-+\d.e]+)\+corner_factor\*([-+\d.e]+)\}}",
+                          parameters_text, re.MULTILINE)
+        if not match:
+            raise ValueError(f"{included.group(1)} has no readable {name}")
+        values.append(float(match.group(1)) + float(factor.group(1)) * float(match.group(2)))
+    ca, dw = values
+    return ca, dw * 1e6
 
 
 def parse_value(text):
@@ -233,43 +255,65 @@ def worst(values):
     return max(values, key=abs)
 
 
-def figures(weights):
-    plates = plate_excess(weights)
-    logic = logic_lines(weights)
+def weight_figures(weights):
     result = {"weight_error_lsb": worst(weights.errors_lsb),
               "gain_error_pct": 100 * weights.gain_error,
-              "top_plate_ff": worst(plates.values()) * 1e15,
-              "top_logic_ff": max(logic.values(), default=0.0) * 1e15,
-              "top_lsb_ff": weights.beyond_share("lsb") * 1e15,
-              "top_bpin_ff": weights.beyond_share("bpin") * 1e15,
-              "unit_share_ff": weights.unit_share * 1e15,
               "lsb_ff": weights.lsb * 1e15}
     for i, error in enumerate(weights.errors_lsb):
         result[f"bit{i}_error_lsb"] = error
+    return result
+
+
+def coupling_figures(weights):
+    plates = plate_excess(weights)
+    logic = logic_lines(weights)
+    result = {"top_plate_ff": worst(plates.values()) * 1e15,
+              "top_logic_ff": max(logic.values(), default=0.0) * 1e15,
+              "top_lsb_ff": weights.beyond_share("lsb") * 1e15,
+              "top_bpin_ff": weights.beyond_share("bpin") * 1e15,
+              "unit_share_ff": weights.unit_share * 1e15}
     return result, plates, logic
 
 
-def main():
-    path = os.environ.get("SIGNOFF_NETLIST")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not path or not vdd:
-        print("dac_weights: SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
-        return 1
-    print(f"dac_weights: reading {DAC} from {path}")
-    try:
-        weights = read(path, float(vdd))
-        result, plates, logic = figures(weights)
-    except ValueError as error:
-        print(f"dac_weights: {error}")
-        return 1
-
-    # couplings onto TOP, largest first
+def report_couplings(weights, plates, logic):
+    """Couplings onto TOP, largest first."""
     for net in sorted(plates, key=lambda net: -abs(plates[net])) + ["lsb", "bpin"]:
         raw = weights.couplings.get(net, 0.0)
         print(f"dac_weights: TOP to {net} {raw * 1e15:.4f} fF over {weights.units.get(net, 0)} "
               f"units, {weights.beyond_share(net) * 1e15:+.4f} fF beyond their share")
     for net, value in sorted(logic.items(), key=lambda item: -item[1])[:8]:
         print(f"dac_weights: TOP to {net} {value * 1e15:.4f} fF")
+
+
+USAGE = "usage: python3 -m ragtempsense.dacweights weights|couplings"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("weights", "couplings"):
+        print(USAGE)
+        return 2
+    path = os.environ.get("SIGNOFF_NETLIST")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not path or not vdd or (argv[0] == "weights" and not header):
+        print("dac_weights: SIGNOFF_NETLIST, SIGNOFF_VDD and, for the weights, SIGNOFF_HEADER "
+              "must be set")
+        return 1
+    print(f"dac_weights: reading {DAC} from {path}")
+    try:
+        if argv[0] == "weights":
+            # the corner's MIM against the one set of extracted wiring capacitances
+            ca, dw = corner_mim(header)
+            print(f"dac_weights: MIM at this corner {ca * 1e15:.4f} fF/um2, width bias {dw:.4f} um")
+            result = weight_figures(read(path, float(vdd), lambda w, l: mim(w, l, ca, dw)))
+        else:
+            weights = read(path, float(vdd))
+            result, plates, logic = coupling_figures(weights)
+            report_couplings(weights, plates, logic)
+    except (OSError, ValueError) as error:
+        print(f"dac_weights: {error}")
+        return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -8,6 +8,7 @@ import pytest
 from ragtempsense import dacweights
 
 CASE = Path(__file__).parent / "cases" / "dacweights" / "dac_ideal.spice"
+HEADER = Path(__file__).parent / "cases" / "dacweights" / "header_cap_low.spice"
 UNIT = dacweights.mim(3.5, 3.5)
 VDD = 1.8
 
@@ -32,9 +33,10 @@ def test_coupling_to_plate9_raises_bit9(tmp_path):
     lsb = (1023 / 32 * UNIT + 2.2e-15) / 1023
     assert weights.errors_lsb[9] == pytest.approx((16 * UNIT + 2.2e-15) / lsb - 512)
     assert weights.errors_lsb[9] > 1.0
-    result, plates, _ = dacweights.figures(weights)
+    result, plates, _ = dacweights.coupling_figures(weights)
     assert result["top_plate_ff"] == pytest.approx(2.2 - 16 * 2.2 / 224)
-    assert result["weight_error_lsb"] == pytest.approx(weights.errors_lsb[9])
+    assert dacweights.weight_figures(weights)["weight_error_lsb"] == pytest.approx(
+        weights.errors_lsb[9])
 
 
 def test_share_of_every_unit_leaves_the_weights_binary(tmp_path):
@@ -47,7 +49,7 @@ def test_share_of_every_unit_leaves_the_weights_binary(tmp_path):
     assert weights.units["bpin"] == 192 and weights.units["plate9"] == 16
     # only the bridge's share reaches the LSB array, which moves it by a few thousandths
     assert np.abs(weights.errors_lsb).max() < 0.01
-    result, plates, _ = dacweights.figures(weights)
+    result, plates, _ = dacweights.coupling_figures(weights)
     for name in ("top_plate_ff", "top_lsb_ff", "top_bpin_ff"):
         assert result[name] == pytest.approx(0, abs=1e-9)
 
@@ -71,7 +73,7 @@ def test_bit_line_weighs_vdd_over_vref(tmp_path):
     ideal = dacweights.read(CASE, VDD)
     added = weights.bits[9] - ideal.bits[9]
     assert added == pytest.approx(0.05e-15 * VDD / dacweights.VREF_NOMINAL)
-    result, _, logic = dacweights.figures(weights)
+    result, _, logic = dacweights.coupling_figures(weights)
     assert result["top_logic_ff"] == pytest.approx(0.05)
     assert "b9" in logic
 
@@ -85,7 +87,7 @@ def test_falling_driver_net_takes_weight_away(tmp_path):
 @pytest.mark.parametrize("first, second", [("0.1f", "0.3f"), ("0.3f", "0.1f")])
 def test_worst_plate_in_both_orders(tmp_path, first, second):
     path = with_lines(tmp_path, f"Cw1 TOP plate7 {first}", f"Cw2 TOP plate2 {second}")
-    result, plates, _ = dacweights.figures(dacweights.read(path, VDD))
+    result, plates, _ = dacweights.coupling_figures(dacweights.read(path, VDD))
     # plate7 has four units on TOP and plate2 none, so only plate7 gives up a share
     expected = 0.3 if second == "0.3f" else 0.3 - 4 * 0.3 / 224
     assert result["top_plate_ff"] == pytest.approx(expected)
@@ -131,18 +133,55 @@ def test_missing_file_fails(tmp_path):
 
 def test_command_without_netlist_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert dacweights.main() == 1
+    assert dacweights.main(["couplings"]) == 1
     assert "must be set" in capsys.readouterr().out
+
+
+def test_command_without_a_mode_fails(capsys):
+    assert dacweights.main([]) == 2
+    assert dacweights.main(["weight"]) == 2
+
+
+def test_weights_need_the_corner_header(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASE))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert dacweights.main(["weights"]) == 1
 
 
 def test_command_prints_figures(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASE))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert dacweights.main() == 0
+    monkeypatch.setenv("SIGNOFF_HEADER", str(HEADER))
+    assert dacweights.main(["weights"]) == 0
     out = capsys.readouterr().out
     assert "weight_error_lsb = " in out
+    assert "1.7800 fF/um2" in out
+    assert dacweights.main(["couplings"]) == 0
+    out = capsys.readouterr().out
     assert "top_plate_ff = 0" in out
     assert "TOP to plate9 0.0000 fF over 16 units" in out
+
+
+def test_corner_mim_reads_the_low_corner():
+    ca, dw = dacweights.corner_mim(HEADER)
+    assert ca == pytest.approx(1.78e-15)
+    assert dw == pytest.approx(0.055)
+
+
+def test_corner_mim_without_parameters_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param corner_factor=1\n.temp 27\n")
+    with pytest.raises(ValueError, match="corner_factor or no capacitor"):
+        dacweights.corner_mim(header)
+
+
+def test_corner_share_against_fixed_wiring(tmp_path):
+    # a fixed 4 fF on lsb weighs more against smaller units
+    path = with_lines(tmp_path, "Cw9 lsb VSS 4f")
+    typical = dacweights.read(path, VDD)
+    low = dacweights.read(path, VDD, lambda w, l: dacweights.mim(w, l, 1.78e-15, 0.055))
+    assert low.errors_lsb[4] < typical.errors_lsb[4] < 0
 
 
 def test_included_file_is_read(tmp_path):
