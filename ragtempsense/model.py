@@ -50,9 +50,16 @@ NOMINAL_WEIGHTS = np.array(list(MSB_UNITS)
 IPTAT_RANGE_UA = (0.5, 2.0)
 FAILED_FIGURE = 999.0
 
-# offset search at the VEB2 source, five transients a mode
-OFFSET_SPAN = 0.2e-3
+# offset search at the VEB2 source
+# The first sample of each mode is searched within 0.25 mV of zero in five steps, and every
+# later one within 0.125 mV of the first in four, both to 16 uV. A sample whose DEC never turned
+# is checked at that edge, and one beyond it is searched again within 1 mV in seven steps.
+OFFSET_SPAN = 0.25e-3
 OFFSET_STEPS = 5
+OFFSET_NEAR_SPAN = 0.125e-3
+OFFSET_NEAR_STEPS = 4
+OFFSET_WIDE_SPAN = 1e-3
+OFFSET_WIDE_STEPS = 7
 
 # the kit's process spread of the pnp's global variables (models_global.spice)
 RDP_SIGMA = 0.0375
@@ -419,8 +426,12 @@ def bench_circuit(path, lpmode, includes):
     return [lines[0]] + [f".include {item}" for item in includes] + circuit
 
 
-def comparator_deck(includes, lpmode):
-    """The offset bench's circuit and sequence with a five-step search."""
+def comparator_deck(includes, lpmode, center=0.0, span=OFFSET_SPAN, steps=OFFSET_STEPS):
+    """The offset bench's circuit and sequence with a bisection about center.
+
+    Vectors that the loop changes are made before the first transient, in the constant plot,
+    because a vector first made after a transient stays behind in that transient's plot.
+    """
     lines = bench_circuit(COMPARATOR_BENCH, lpmode, includes)
     lines += [".control",
               "set num_threads=1",
@@ -432,27 +443,66 @@ def comparator_deck(includes, lpmode):
               'set t_stop = "$&t_stop"',
               'set t_decide = "$&t_decide"',
               'set t_step = "$&t_step"',
-              f"let low = {-OFFSET_SPAN!r}",
-              f"let high = {OFFSET_SPAN!r}",
-              "let keeps = 0",
+              f"let center = {center!r}",
+              f"let low = {center - span!r}",
+              f"let high = {center + span!r}",
+              f"let steps = {steps}",
               "let step = 0",
-              f"while step lt {OFFSET_STEPS}",
+              "let stage = 1",
+              "let raised = 0",
+              "let lowered = 0",
+              "let inside = 1",
+              "let edge = 0",
+              "let beyond = 0",
+              "let transients = 0",
+              "while step lt steps",
               "  let middle = (low + high)/2",
               "  let level = veb1_level + middle",
               "  alter vveb2 dc = $&level",
               "  tran $t_step $t_stop",
+              "  let transients = transients + 1",
               "  meas tran dec_middle find v(dec) at=$t_decide",
               "  if dec_middle gt supply/2",
               "    let low = middle",
-              "    let keeps = keeps + 1",
+              "    let raised = 1",
               "  else",
               "    let high = middle",
+              "    let lowered = 1",
               "  end",
               "  let step = step + 1",
+              "",
+              "  * check an edge that no step moved, and search again wide past it",
+              "  if (step eq steps) and ((raised eq 0) or (lowered eq 0))",
+              "    if stage eq 2",
+              "      let inside = 0",
+              "    else",
+              "      let edge = low",
+              "      if lowered eq 0",
+              "        let edge = high",
+              "      end",
+              "      let level = veb1_level + edge",
+              "      alter vveb2 dc = $&level",
+              "      tran $t_step $t_stop",
+              "      let transients = transients + 1",
+              "      meas tran dec_edge find v(dec) at=$t_decide",
+              "      let beyond = ((edge lt center) and (dec_edge lt supply/2))"
+              " or ((edge gt center) and (dec_edge gt supply/2))",
+              "      if beyond",
+              f"        let low = {-OFFSET_WIDE_SPAN!r}",
+              f"        let high = {OFFSET_WIDE_SPAN!r}",
+              f"        let steps = {OFFSET_WIDE_STEPS}",
+              "        let step = 0",
+              "        let stage = 2",
+              "        let raised = 0",
+              "        let lowered = 0",
+              "      end",
+              "    end",
+              "  end",
               "end",
               IPTAT_LET]
     lines += echo("offset_v", "(low + high)/2")
-    lines += echo("keeps", "keeps")
+    lines += echo("inside", "inside")
+    lines += echo("transients", "transients")
     lines += echo("iptat_ua", "iptat_ua[length(iptat_ua)-1]")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -569,20 +619,31 @@ def kit_cells():
 
 
 def comparator_offsets(simulator, seeds, lpmodes=(0, 1)):
-    """Offset at the VEB2 source of each comparator sample, samples by mode, and I_P reads."""
+    """Offset at the VEB2 source of each comparator sample, samples by mode, and I_P reads.
+
+    The samples of one mode share the comparator's systematic offset, so every sample after
+    the first is searched in a narrower span about the first one's offset.
+    """
     cells = kit_cells()
     offsets = []
     currents = []
+    centers = {}
     for seed in seeds:
         header = simulator.header(f"comparator_seed{seed}", seed=seed)
         row = []
         for lpmode in lpmodes:
+            if lpmode in centers:
+                search = (centers[lpmode], OFFSET_NEAR_SPAN, OFFSET_NEAR_STEPS)
+            else:
+                search = (0.0, OFFSET_SPAN, OFFSET_STEPS)
             result = simulator.run(f"comparator_seed{seed}_lp{lpmode}",
-                                   comparator_deck((header, simulator.netlist, cells), lpmode),
-                                   ("offset_v", "keeps", "iptat_ua"))
-            if result["keeps"] in (0, OFFSET_STEPS):
+                                   comparator_deck((header, simulator.netlist, cells), lpmode,
+                                                   *search),
+                                   ("offset_v", "inside", "transients", "iptat_ua"))
+            if result["inside"] != 1:
                 raise SimulationError(f"comparator sample {seed}, lpmode {lpmode}: offset "
-                                      f"outside the searched span of {OFFSET_SPAN * 1e3} mV")
+                                      f"outside the searched span of {OFFSET_WIDE_SPAN * 1e3} mV")
+            centers.setdefault(lpmode, result["offset_v"])
             currents.append(result["iptat_ua"])
             row.append(result["offset_v"])
         offsets.append(row)
@@ -1001,11 +1062,23 @@ def write_budget(path, rows, corner, seeds):
                              f"{spread:.4f}", f"{excess:.4f}"])
 
 
+def dveb_design_error(parameters, temperature_c=TRIM_TEMPERATURE_C):
+    """The nominal core's dV_EB against the back end's curve at one temperature, relative.
+
+    The back end's curve is the design value of dV_EB/(kT/q), so an emitter ratio other than
+    eight shows here as ln(ratio)/ln(8) - 1, about -6.4 % for seven.
+    """
+    index = list(parameters.temperature_c).index(temperature_c)
+    dveb = parameters.veb1[index] - parameters.veb2[index]
+    return dveb / backend.dveb(temperature_c + KELVIN) - 1
+
+
 def report(parameters, log=print):
     """Print every parameter that the model took from the block runs."""
     for t, veb1, veb2 in zip(parameters.temperature_c, parameters.veb1, parameters.veb2):
         log(f"dveb_{t:.0f}c_mv = {1e3 * (veb1 - veb2):.4f}")
         log(f"veb2_{t:.0f}c_v = {veb2:.6f}")
+    log(f"dveb_design_error_pct = {100 * dveb_design_error(parameters):.4f}")
     for mode in ("fast", "lowpower"):
         offset = parameters.buffer_offset[mode]
         log(f"buffer_offset_{mode}_nominal_uv = {1e6 * offset.mean():.2f}")
@@ -1047,7 +1120,7 @@ def report(parameters, log=print):
 
 def fail_figures(reason):
     print(f"model: {reason}")
-    for name in ("mirror_swap_uv",) + tuple(FIGURES.values()):
+    for name in ("mirror_swap_uv", "dveb_design_error_pct") + tuple(FIGURES.values()):
         print(f"{name} = {FAILED_FIGURE}")
 
 

@@ -188,6 +188,13 @@ def ideal_parameters(ratio=8):
         iptat_ua=np.ones(3), swap_difference=np.zeros((30, 3)))
 
 
+def test_design_error_of_eight_and_seven_emitters():
+    assert model.dveb_design_error(ideal_parameters()) == pytest.approx(0, abs=1e-12)
+    seven = model.dveb_design_error(ideal_parameters(ratio=7))
+    assert seven == pytest.approx(np.log(7) / np.log(8) - 1)
+    assert seven < -0.06
+
+
 def test_ideal_chips_read_within_one_lsb():
     print("model: ideal chips through the back end")
     results, refused = model.inaccuracy(ideal_parameters(), chips=20)
