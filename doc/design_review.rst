@@ -182,7 +182,7 @@ cases are below.
      - The planted fault ``startup_disconnected`` (both files) in both configurations, caught by
        startup in ``signoff/ragtempsense.toml`` and by core_startup in
        ``signoff/ragtempsense_core.toml``. The planted fault ``pnp_one_against_seven`` patches
-       both files and must fail inaccuracy.
+       both files and must fail dveb_design, the model's own row at tt.
    * - D2
      - medium
      - The trim is taken in fast mode while the comparator offset differs between modes, so a chip
@@ -291,8 +291,8 @@ A review of the first release ran held-out cases on the landed project. Its seve
      - Read in the README, ``doc/crossings.md``, ``flow/ragtempsense_control.sdc`` and the
        datasheet's host rules.
 
-The plan for DEM and the drawn blocks was read again. The cases that this release covers are
-below. P3 belongs to the drawn DAC, which is not drawn yet.
+The plan for DEM and the drawn blocks was read again. The cases that the DEM release and the
+drawn blocks cover are below.
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +317,18 @@ below. P3 belongs to the drawn DAC, which is not drawn yet.
      - DEM is proved where mismatch exists.
      - Row mirror_swap (the model's σ of the SWAP-odd part of ΔV_EB at 35 C, 30 to 110 uV).
        Row dem_swap (bench ``dem``), and the planted fault ``swap_tied_low``, which must fail it.
+   * - P3
+     - high
+     - 1 LSB of the DAC is 0.78 fF, so 2.2 fF from TOP to plate9 gives −2.8 LSB on every code
+       of 512 or more, passes every code row and costs about 0.8 C after the trim. The model used
+       nominal binary weights and could not see it.
+     - TOP runs on metal 4 over C_in and the MSB array only, and the bridge stands between the
+       arrays. ``ragtempsense.dacweights`` reads each bit's weight and the couplings onto TOP
+       from the extracted netlist, and the model and the agreement convert with those weights.
+     - Rows dac_weight, dac_top_plate, dac_top_logic, dac_top_lsb and dac_top_bpin of
+       ``signoff/ragtempsense_dac.toml`` (benches ``dac_weights`` and ``dac_couplings``);
+       ``tests/test_dacweights.py`` with a 2.2 fF coupling onto plate9; the ``model`` bench on
+       the drawn DAC.
    * - P4
      - medium
      - Against 6144·ΔV_EB/V_EB2 a correct chip sits 0.8 LSB per mV of buffer offset away, so a
@@ -329,3 +341,53 @@ below. P3 belongs to the drawn DAC, which is not drawn yet.
        35 C session could not give both trims.
      - ``trim_pairs(codes, phases)`` and ``temperature_pair(code0, code1, delta, phases)``.
      - ``tests/test_backend.py``, with codes made from the ratio model at known temperatures.
+
+Drawing the DAC, the comparator and the buffer changed the plan in four places. Each was worked
+through on the extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - high
+     - The buffer drawn as a closed follower joins XM2's gates to OUT inside the cell, so no
+       deck can open its loop. A closed-loop estimate, T = (V(vref) − V(veb2)) / (V(in) −
+       V(vref)), leaves out the second path through the DAC and C_in and read 4 to 5 degrees
+       above the opened loop.
+     - The drawn cell ``ragtempsense_buffer`` is the amplifier, with ports VDD VSS INP INN OUT
+       IB LP, and the analog level joins INN to OUT on VREF.
+     - Row buffer_drawn_phase_margin (bench ``buffer_loop``, the loop opened between OUT and INN
+       of the extracted cell); the buffer's note.
+   * - L2
+     - medium
+     - Magic counts each MIM unit's top-plate wiring as about 0.3 fF to its own bottom plate, so
+       TOP reads 4.7 fF to plate9 and 57.7 fF to bpin against budgets of 0.2 and 5 fF, while the
+       weights stay binary because the term follows the unit count.
+     - Every unit is drawn alike, so the term stays in proportion. The coupling rows judge what
+       lies beyond each net's share of units, and the weight row judges the weights themselves.
+     - Rows dac_weight and dac_top_plate to dac_top_bpin; ``tests/test_dacweights.py`` with an
+       equal share on every unit, which leaves the weights binary.
+   * - L3
+     - high
+     - The comparator's first extraction coupled clock lines into one side only (INN to
+       az2_d 8.1 fF, in2p to az1_d 4.1 fF, out1n to TOPRST 5.4 fF). DEC stuck low and the offset
+       lay beyond the 1 mV search.
+     - Every signal pair has its own track levels between VSS shields and fixed, shielded trunk
+       columns, and INP and INN run outermost between VSS trunks.
+     - Row comparator_offset on the extracted comparator at ss_cold and ff_hot; the
+       comparator's note.
+   * - L4
+     - high
+     - The extracted DAC and comparator add 2,600 wiring capacitors, and a whole-macro run takes
+       about 1.45 times as long, which puts CI above 150 CPU-minutes.
+     - The offset searches start near the expected offset and widen only when a sample lies
+       beyond it, and the pnp fault is aimed at a row of the model's own at tt, so it reruns one
+       model instead of three.
+     - ``.ci/run`` prints the CPU time of every configuration; the ledger in ``doc/cpu.md``.
+

@@ -1,5 +1,6 @@
 """Saturation margin of every mirror and cascode device in the analog section."""
 
+import dataclasses
 import math
 import os
 import subprocess
@@ -29,6 +30,21 @@ STATES = {
 STARTUP_NETS = ("kick",)
 
 
+def oriented(devices):
+    """Devices with the source on the rail where one terminal sits on it.
+
+    Magic names a MOSFET's diffusions in no fixed order, so an extracted PMOS can read its
+    drain on VDD. The cascode rule below would then take a logic inverter for a cascode.
+    """
+    result = []
+    for device in devices:
+        rail = "vdd" if device.polarity == "p" else "0"
+        if device.drain == rail and device.source != rail:
+            device = dataclasses.replace(device, drain=device.source, source=device.drain)
+        result.append(device)
+    return result
+
+
 def bias_nets(devices, ports=()):
     """Gate lines set by a diode, directly or through its low-voltage cascode.
 
@@ -36,7 +52,7 @@ def bias_nets(devices, ports=()):
     never one that crosses a block boundary, where a switch is a signal path.
     """
     # leave out drawn dummies, whose gate, drain and source sit on one rail
-    devices = [d for d in devices if d.drain != d.source]
+    devices = [d for d in oriented(devices) if d.drain != d.source]
     nets = {d.gate for d in devices if d.gate == d.drain}
     by_source = {}
     for device in devices:
@@ -61,7 +77,7 @@ def bias_devices(devices, ports=()):
     its VDSAT as a negative margin.
     """
     nets = bias_nets(devices, ports)
-    chosen = [d for d in devices
+    chosen = [d for d in oriented(devices)
               if d.gate in nets and d.gate != d.drain and d.drain != d.source
               and not any(n.split(".")[-1] in STARTUP_NETS for n in (d.drain, d.gate, d.source))]
     if not chosen:

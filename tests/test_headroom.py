@@ -20,6 +20,18 @@ def test_mirror_and_cascode_are_chosen_switch_and_diodes_are_not():
     assert chosen == {"xm.xm2", "xm.xm3"}
 
 
+def test_pmos_read_drain_on_vdd_is_no_cascode():
+    # two inverters, the second PMOS written drain first as Magic may extract it
+    inverters = [netlist.Mosfet("xa", "sky130_fd_pr__pfet_01v8", "b", "a", "vdd", "vdd"),
+                 netlist.Mosfet("xb", "sky130_fd_pr__nfet_01v8", "b", "a", "0", "0"),
+                 netlist.Mosfet("xc", "sky130_fd_pr__pfet_01v8", "vdd", "b", "c", "vdd"),
+                 netlist.Mosfet("xd", "sky130_fd_pr__nfet_01v8", "c", "b", "0", "0")]
+    assert headroom.bias_nets(inverters) == set()
+    swapped = [netlist.Mosfet(d.path, d.model, d.source, d.gate, d.drain, d.bulk)
+               if d.path == "xm.xm2" else d for d in devices()]
+    assert {d.path for d in headroom.bias_devices(swapped)} == {"xm.xm2", "xm.xm3"}
+
+
 def test_no_bias_device_fails():
     switch_only = [d for d in devices() if d.path == "xm.xs1"]
     with pytest.raises(ValueError, match="no mirror"):

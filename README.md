@@ -107,11 +107,24 @@ At the typical corner in fast mode, the same run converts as follows.
 The kit's pnp model gives ΔV_EB about 1.3 % above (kT/q)·ln 8, with ideal equal currents too, so
 the back end takes its curve from transistor runs and not from the textbook expression.
 
-## Drawn core
+## Layout
 
-The PTAT generator and sensor core, `ragtempsense_core`, is drawn by `layout/ragtempsense_core.py`
-with klayout.db, checked in Magic (DRC, extraction of capacitance) and netgen (LVS), and simulated
-from its extracted netlist in every bench. The buffer, DAC and comparator are still schematics.
+Every analog block is drawn by a short klayout.db script of its own, `layout/ragtempsense_<block>.py`,
+which places its own devices over the layer table and contact rules of `layout/layers.py`. `make gds`
+draws all four into `build/gds/`. Each block is checked in Magic (DRC, extraction of capacitance) and
+netgen (LVS) by a configuration of its own, `signoff/ragtempsense_<block>.toml`, and every bench of
+the macro simulates the four extracted netlists. `make plot` draws the pictures in `doc/` from the
+GDS with `layout/plot_layout.py`.
+
+![the core, DAC, comparator and buffer side by side](doc/ragtempsense_blocks.png)
+
+The pictures of each block alone are `doc/ragtempsense_core.png`, `doc/ragtempsense_dac.png`,
+`doc/ragtempsense_comparator.png` and `doc/ragtempsense_buffer.png`.
+
+### Core
+
+The PTAT generator and sensor core, `ragtempsense_core`, carries the matching that sets the
+accuracy.
 
 | Group | Drawn as |
 |---|---|
@@ -129,10 +142,51 @@ labelled on metal in the top cell. The kick capacitor makes `kick` follow the su
 start-up kick no longer depends on routing, and the schematic and the extracted core settle within
 0.3 us of each other (`doc/notes/core-startup.md`). The core measures 150.4 by 223.5 um,
 33,640 um² (0.034 mm², against a goal of 0.05 mm²), from `signoff run
-signoff/ragtempsense_core.toml` in the CI run named under Results. The picture
-`doc/ragtempsense_core.png` is made from the GDS by `layout/plot_core.py` (`make plot`).
+signoff/ragtempsense_core.toml` in the CI run named under Results.
 
-![ragtempsense_core](doc/ragtempsense_core.png)
+### DAC
+
+| Group | Drawn as |
+|---|---|
+| C_in and MSB array | C_in's 192 units and the MSB array's 31 in a 15 by 15 common-centroid array, with two spare dummies, in a ring of dummy units |
+| LSB array and bridge | the LSB array's 31 units and a spare unit on lsb in a 4 by 8 array with its own dummy ring. The bridge unit sits in the first array's column next to it, so TOP never enters the LSB array |
+| Switches | the bit switches with their drivers, the sample phases and the input switches in one band under both arrays, the TOP and lsb reset switches in a second band above the LSB array |
+| TOP | metal 4 over the C_in and MSB units only, one trunk for each pair of columns |
+| Plate lines | metal 2 under their columns, metal 1 tracks under the bottom row of dummies, whose plates shield them |
+
+Every femtofarad between TOP and a switched node is a weight, and 1 LSB is 0.78 fF.
+`ragtempsense.dacweights` reads the extracted netlist, without simulating, and prints each bit's
+weight and the couplings onto TOP. Each unit's top-plate wiring couples about 0.3 fF to its own
+bottom plate, in proportion to the units of each weight, so the coupling rows judge what lies
+beyond each net's share. The model and the agreement convert with the extracted weights.
+
+### Comparator
+
+| Group | Drawn as |
+|---|---|
+| Preamplifier pairs | XA10/XA11 and XA20/XA21 each split in halves on the diagonals of a cross-coupled quad, with a dummy at each row end |
+| Loads | the stage 1 PMOS sources in one row (n p p n n p p n) between dummies and the LP switches, the stage 2 sources in the same row |
+| Resistors | 0.35 um res_high_po in equal segments in series, mirrored about the VCM generator's resistor |
+| Storage capacitors | XC11/XC12, XC21/XC22 and XC23/XC24 side by side, mirrored about the block's axis, over the resistors |
+| StrongARM | input pair, cross-coupled pairs and precharge devices in mirrored order in the lowest tier |
+| Signal pairs | INP and INN outermost between VSS trunks, every pair on its own track levels between VSS shields |
+
+### Buffer
+
+| Group | Drawn as |
+|---|---|
+| Input pair | XM1 and XM2 as a cross-coupled quad under one LVTN region, a dummy finger at each row end |
+| Mirror load | XM3 and XM4 side by side on one diffusion |
+| Miller capacitor | XCC, a 15 by 15 um cap_mim_m3_1, its top plate (STG1) on metal 4 |
+| Zero resistors | RZA and RZB as fifteen 11 um res_high_po segments with a dummy strip at each end |
+
+The drawn buffer is the amplifier, with INN as a port of its own, and the analog level joins INN
+to OUT on VREF. Its loop bench opens the loop between OUT and INN of the extracted cell
+(`doc/notes/buffer-layout.md`).
+
+### Area
+
+AREA_TABLE
 
 ## Tools
 

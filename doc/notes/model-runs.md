@@ -77,8 +77,10 @@ draws, you add `--samples 2`, which runs the plain draw and two more with `SIGNO
 The back end now refuses a trim beyond ±20 mV. A core of one emitter against seven reads about
 6 % low, which needs a trim of about 40 mV, so every chip of such a core is refused and the model
 prints 999 for its inaccuracy figures (tests/test_model.py shows this on ideal chips). The planted
-fault used to fail the inaccuracy row with 3.5 to 3.8 C. It has not been rerun since, because the
-drawn core, which it patches, does not have the SWAP port yet.
+fault used to fail the inaccuracy row with 3.5 to 3.8 C, and later with 999 at all three corners.
+It now aims at the model's own row dveb_design, which holds the nominal core's ΔV_EB at 35 C within
+±1 % of the back end's curve at tt alone. One emitter against seven reads ln 7/ln 8 − 1, about
+−6.4 %, and the fault reruns one model instead of three.
 
 ## Results
 
