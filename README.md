@@ -32,77 +32,89 @@ conversions, and the back end reads its codes in pairs.
 
 ## Results
 
-Every figure below comes from the CI run named under the table. Every transistor bench simulates
-the drawn core from its extracted netlist (Magic, capacitance only), while the buffer, DAC,
-comparator and kit cells are still simulated from their SPICE netlists, which `signoff` reports as
-"met on the schematic". The datasheet, `doc/datasheet.md`, gives the same run's results by corner
-and mode, with plots.
+Every figure below comes from the CI run named under the tables. Every transistor bench simulates
+the core, the buffer, the DAC and the comparator from their extracted netlists (Magic,
+capacitance only). The kit's buffer cells between the control and the analog blocks, and the
+routed control in the power bench, are simulated from the kit's SPICE netlists, so `signoff`
+reports the rows that hold them as "met on the schematic". The datasheet, `doc/datasheet.md`,
+gives the same run's results by corner and mode, with plots.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −0.22 LSB | tt, 0 C, low-power | extracted core, other blocks schematic | met |
-| code_corners: the same at every corner, fast mode | ±4 LSB | −0.64 LSB | ff_hot, 0 C | extracted core, other blocks schematic | met |
-| inaccuracy: 3σ after one trim at 35 C, 0 to 100 C, fast mode | 2.5 C | 0.84 C | ff_hot, 100 C | model | met, and the 1.5 C stretch row too |
-| model_agreement: model code against the transistor code | ±3 LSB | 1 LSB | ff_hot, 50 and 100 C | model against transistors | met |
-| comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.071 mV | ss_cold, fast | extracted core, other blocks schematic | met |
-| preamp_noise: input-referred, estimated from .noise | 40 uV | 27.6 uV | ff_hot | extracted core, other blocks schematic | met |
-| saturation_margin: least VDS − VDSAT, 40 samples, both SWAP states | ≥ 50 mV | 88.3 mV | ss_cold | extracted core, other blocks schematic | met |
+| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −1.15 LSB | tt, 0 C, low-power | extracted blocks, kit buffers | met |
+| code_corners: the same at every corner, fast mode | ±4 LSB | −0.93 LSB | tt, 0 C | extracted blocks, kit buffers | met |
+| inaccuracy: 3σ after one trim at 35 C, 0 to 100 C, fast mode | 2.5 C | 1.00 C | ff_hot, 100 C | model | met, and the 1.5 C stretch row too |
+| model_agreement: model code against the transistor code | ±3 LSB | 1 LSB | tt, 100 C | model against transistors | met |
+| comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.204 mV | ff_hot, fast | extracted blocks, kit buffers | met |
+| preamp_noise: input-referred, estimated from .noise | 40 uV | 21.9 uV | ff_hot | extracted blocks, kit buffers | met |
+| saturation_margin: least VDS − VDSAT, 40 samples, both SWAP states | ≥ 50 mV | SATMARGIN | ss_cold | extracted blocks, kit buffers | SATSTATUS |
 | startup: ΔV_EB within 20 uV and V_EB2 within 0.5 mV after a 10 us ramp | 20 us | 13.3 us | ss_cold | extracted core | met |
-| buffer_phase_margin: with the DAC, the comparator and the core's pnp node | ≥ 55° | 66.5° | tt, low-power | extracted core, other blocks schematic | met |
-| power_fast, with the code within ±4 LSB | 200 uW | 81.4 uW | tt | extracted core, routed control, other blocks schematic | met |
-| power_lowpower, with the code within ±4 LSB | 100 uW | 35.5 uW | tt | extracted core, routed control, other blocks schematic | met, and the 60 uW stretch row too |
+| buffer_phase_margin: with the DAC, the comparator and the core's pnp node | ≥ 55° | 63.2° | tt, low-power | extracted blocks, kit buffers | met |
+| power_fast, with the code within ±4 LSB | 200 uW | 80.9 uW | tt | extracted blocks, routed control | met |
+| power_lowpower, with the code within ±4 LSB | 100 uW | 35.4 uW | tt | extracted blocks, routed control | met, and the 60 uW stretch row too |
 | logic_icarus, logic_verilator, logic_reset | 0 | 0, 0, 0 | | RTL | met |
-| flow_setup_slack, flow_hold_slack, clock gating included | ≥ 0 ns | 47.90 ns, 0.168 ns | slow and fast Liberty, 5 % derate | routed control | met |
+| flow_setup_slack, flow_hold_slack | ≥ 0 ns | 47.90 ns, 0.168 ns | slow and fast Liberty, 5 % derate | routed control | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | | routed control | met |
-| core_startup: the drawn core alone | 20 us | 13.3 us | ss_cold | extracted core | met |
 
-The project adds rows of its own, unlocked, in `signoff/ragtempsense.toml`.
+Each drawn block has a configuration of its own, with its locked row on its extracted netlist
+inside the circuit that its bench holds, DRC in KLayout and Magic, LVS in netgen, and a layout slip.
+
+| Configuration | Row | Limit | Worst figure | Where | Slip caught by lvs |
+|---|---|---|---|---|---|
+| `ragtempsense_core` | core_startup: the drawn core alone | 20 us | CORESTART | ss_cold | three Q2 emitters off VEB2 |
+| `ragtempsense_dac` | dac_code: code at 0 and 100 C, fast mode | ±4 LSB | DACCODE | DACWHERE | the bridge's link to the LSB array left out |
+| `ragtempsense_comparator` | comparator_noise | 40 uV | CMPNOISE | ff_hot | the reset switch of in2n drawn onto in2p |
+| `ragtempsense_buffer` | buffer_drawn_phase_margin, both modes | ≥ 55° | BUFPM | BUFWHERE | XM4's drain landed on the DIO track |
+
+The project adds rows of its own, unlocked, in `signoff/ragtempsense.toml` and
+`signoff/ragtempsense_dac.toml`.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| conversion_mismatch: code + ½ against 6144·ΔV_EB/VREF, 5 mismatch samples | ±2 LSB | +0.87 LSB | tt | extracted core, other blocks schematic |
+| conversion_mismatch: code + ½ against 6144·ΔV_EB/VREF, 5 mismatch samples | ±2 LSB | −1.34 LSB | tt | extracted blocks, kit buffers |
 | startup_hot: start-up at 100 C | 20 us | 12.9 us | ss_cold | extracted core |
-| dem_swap: the phases' code difference over the core's prediction | 0.7 to 1.3 | 0.99 | tt | extracted core, other blocks schematic |
+| dem_swap: the phases' code difference over the core's prediction | 0.7 to 1.3 | 0.97 | tt | extracted blocks, kit buffers |
+| dveb_design: the nominal ΔV_EB at 35 C against the back end's curve | ±1 % | −0.008 % | tt | extracted core and buffer, for the model |
 | mirror_swap: σ of the SWAP-odd part of ΔV_EB at 35 C | 30 to 110 uV | 47.3 to 49.6 uV | every corner | model from extracted core runs |
-| inaccuracy_dem: DEM pairs with their DEM trim | 2.5 C | 0.73 C | ff_hot | model |
-| inaccuracy_avg4: the mean of four conversions | 2.5 C | 0.71 C | ff_hot | model |
-| inaccuracy_dem_avg2: the mean of two DEM pairs | 2.5 C | 0.69 C | ff_hot | model |
+| inaccuracy_dem: DEM pairs with their DEM trim | 2.5 C | 0.90 C | ff_hot | model |
+| inaccuracy_avg4: the mean of four conversions | 2.5 C | 0.88 C | ff_hot | model |
+| inaccuracy_dem_avg2: the mean of two DEM pairs | 2.5 C | 0.87 C | ff_hot | model |
 | logic_dem_icarus, logic_dem_verilator | 0 | 0, 0 | | RTL |
 | logic_gates: the logic testbench on the routed netlist with the kit's cell models | 0 | 0 | | routed control |
+| dac_weight: worst bit weight against binary | ±0.5 LSB | DACWEIGHT | ff_hot | extracted DAC, no simulation |
+| dac_top_plate, dac_top_logic, dac_top_lsb, dac_top_bpin: couplings onto TOP | 0.2, 0.06, 0.1 and 5 fF | 0.088, 0.040, −0.027 and 0.042 fF | one extraction | extracted DAC, no simulation |
 
-All these rows were met. The five mismatch samples of the whole macro sit between −1.6 and +3.1 LSB
-from 6144·ΔV_EB/V_EB2, which is the buffer's offset in the denominator, and between +0.43 and
-+0.87 LSB from 6144·ΔV_EB/VREF. The model also prints `model.inaccuracy_lowpower_c`, each chip
-read in low-power mode with its fast-mode trim: 0.78 C at tt, 0.80 C at ss_cold and 0.88 C at
-ff_hot, and its error budget (see the datasheet).
+The five mismatch samples of the whole macro sit between −4.6 and +3.9 LSB from
+6144·ΔV_EB/V_EB2, which is the buffer's offset in the denominator, and between −1.34 and
+−0.37 LSB from 6144·ΔV_EB/VREF. The model also prints `model.inaccuracy_lowpower_c`, each chip
+read in low-power mode with its fast-mode trim: 0.89 C at tt, 0.86 C at ss_cold and 1.09 C at
+ff_hot, and its error budget (see the datasheet). With the comparator drawn, its offset after
+auto-zero has a mean of −81 to −117 uV at TOP in fast mode, against a few microvolts on the
+schematic, which the trim absorbs at 35 C. The worst points of the inaccuracy row now carry a mean
+error of +0.14 C (tt) to +0.25 C (ff_hot) at 100 C, against +0.10 C at most with only the core
+drawn.
 
-The figures come from `make test` inside `.ci/run` on a clean clone of commit b48f408, with
-`shared/` beside it and an empty HOME, on 8 cores. `signoff run signoff/ragtempsense.toml` took
-6,343 CPU-seconds (1,495 s of wall time) and ended SIGNOFF PASS. `signoff run
-signoff/ragtempsense_core.toml` took 27 CPU-seconds and ended SIGNOFF PASS (DRC, LVS, pex,
-core_startup, and both of its faults caught). `make test` as a whole took 107.5 CPU-minutes,
-against a budget of 150 (`doc/cpu.md`). An earlier run of commit 128da84 gave the same figure in
-every row. The planted faults were all caught:
+RUNLINE
 
 | Fault | Caught by | Figure under the fault |
 |---|---|---|
 | startup_disconnected: the start-up injectors left out, schematic and drawing | startup, and core_startup in the core's configuration | 10⁶ us (no start-up) |
-| code_takes_trial_b0: CODE loaded with the trial B0 | logic_icarus | 1,805 failed checks |
-| swap_tied_low: the core's SWAP tied to VSS in the analog section | dem_swap | ratio 0 |
-| pnp_one_against_seven: one Q2 unit wired as a dummy, schematic and drawing | inaccuracy | 999 at every corner, because the back end refuses the trim of about +47 mV that such a chip needs |
-| pnp_emitters_unconnected: three Q2 emitters off VEB2 in the drawing | lvs | 5 pnp devices against 2 |
+| code_takes_trial_b0: CODE loaded with the trial B0 | logic_icarus | FAULTLOGIC |
+| swap_tied_low: the core's SWAP tied to VSS in the analog section | dem_swap | FAULTSWAP |
+| pnp_one_against_seven: one Q2 unit wired as a dummy, schematic and drawing | dveb_design, the model's own row at tt | FAULTPNP |
+| pnp_emitters_unconnected, dac_bridge_unlinked, comparator_reset_switch_crossed, buffer_drain_on_dio: layout slips | lvs of each block's configuration | device or net counts that differ |
 
-The least and greatest figure of every row are in `build/signoff/ragtempsense/spec/table.md`
-after a run. `signoff/pending` holds the locked rows of the DAC, the comparator and the buffer,
-which are not drawn yet.
+The least and greatest figure of every row are in `build/signoff/<configuration>/spec/table.md`
+after a run. `signoff/pending` holds the macro's locked row, macro_code, which waits for the
+assembled macro, and CI's CPU time, which is over its 150 CPU-minutes (`doc/notes/ci-cpu.md`).
 
 At the typical corner in fast mode, the same run converts as follows.
 
 | Temperature | ΔV_EB | Code | 6144·ΔV_EB/V_EB2 |
 |---|---|---|---|
-| 0 C | 49.52 mV | 437 | 437.18 |
-| 50 C | 58.64 mV | 603 | 602.93 |
-| 100 C | 67.80 mV | 840 | 840.06 |
+| 0 C | 49.49 mV | 436 | 436.93 |
+| 50 C | 58.61 mV | 602 | 602.63 |
+| 100 C | 67.77 mV | 839 | 839.66 |
 
 The kit's pnp model gives ΔV_EB about 1.3 % above (kT/q)·ln 8, with ideal equal currents too, so
 the back end takes its curve from transistor runs and not from the textbook expression.
@@ -186,7 +198,20 @@ to OUT on VREF. Its loop bench opens the loop between OUT and INN of the extract
 
 ### Area
 
-AREA_TABLE
+Each area is the drawn cell's bounding box, as `signoff` reports it (`<cell>.area_um2`) in the CI
+run named under Results.
+
+| Block | Size | Area |
+|---|---|---|
+| Core | 150.4 by 223.5 um | 33,640 um² |
+| DAC | 118.2 by 106.8 um | 12,625 um² |
+| Comparator | 118.5 by 128.3 um | 15,209 um² |
+| Buffer | 48.3 by 44.2 um | 2,136 um² |
+| DAC, comparator and buffer together | | 29,970 um², against a goal of 30,000 um² |
+| All four analog blocks | | 63,610 um² |
+
+The routed control takes a 4,273 um² die. The macro has not been assembled yet, so its own area,
+with straps, shields and channels, is not known.
 
 ## Tools
 
@@ -202,12 +227,12 @@ These commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make all` | Builds the control for co-simulation, takes it through the OpenROAD flow, writes the routed control as kit-cell transistors, and draws the core |
+| `make all` | Builds the control for co-simulation, takes it through the OpenROAD flow, writes the routed control as kit-cell transistors, and draws the four analog blocks |
 | `make sim` | Converts once at the typical corner at 0, 35, 50 and 100 C, prints each code beside 6144·ΔV_EB/V_EB2 of the same run, and reads every code back through the back end trimmed at 35 C |
 | `make logic` | Builds the routed control, then runs the control's testbench in Icarus and Verilator, its power-up test in Icarus, and both again on the routed netlist with the kit's cell models |
 | `make flow` | Takes the control through the stock OpenROAD flow on sky130hd into `build/flow` (part of `make all`) |
-| `make gds` | Draws the core into `build/gds/ragtempsense_core.gds` (part of `make all`) |
-| `make plot`, `make plot_control` | Redraw the pictures of the drawn core and of the routed control in `doc/` |
+| `make gds` | Draws the core, DAC, comparator and buffer into `build/gds/` (part of `make all`); `make gds-dac` and the like draw one block |
+| `make plot`, `make plot_control` | Redraw the pictures of each drawn block, of the four side by side and of the routed control in `doc/` |
 | `make plots` | Redraws the datasheet's plots from the last `signoff run` in `build/signoff/ragtempsense` |
 | `make test` | Runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | Builds the control, then runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (results in `doc/crossings.md`) |
@@ -258,9 +283,9 @@ The bias generator and sensor core keep their currents in both modes, so one tri
 | `rtl/` | The conversion control in SystemVerilog, in `rtl/tb/` its testbench and power-up test, and in `rtl/sim/` the simulation model of the kit's clock gate |
 | `flow/` | The OpenROAD flow script, its settings and the control's timing constraints |
 | `synth/` | The Yosys script that maps the control to sky130_fd_sc_hd without the flow |
-| `layout/` | The klayout.db script that draws the core, and the scripts that picture the core and the routed control |
+| `layout/` | The klayout.db scripts that draw the four analog blocks, their shared layer table and contact rules (`layers.py`), and the scripts that picture the blocks and the routed control |
 | `benches/` | ngspice testbenches, one per deck bench of the sign-off configuration |
-| `ragtempsense/` | Python: the back end and the model, the command benches (model, agreement, headroom, logic, flow report), the gate-level netlist writer, the SPICE reader and the datasheet plots |
+| `ragtempsense/` | Python: the back end and the model, the command benches (model, agreement, headroom, DEM, DAC weights, logic, flow report), the gate-level netlist writer, the SPICE reader and the datasheet plots |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list, and in `signoff/crossings/` the configuration of the crossings run, which CI does not run |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review table, design notes, the crossings record and the pictures |

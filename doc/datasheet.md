@@ -113,10 +113,10 @@ celsius = backend.temperature(code, delta_0)
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ragtempsense.toml` inside `.ci/run`, run on a
-clean clone of commit b48f408 with an empty HOME on 2026-12-23, which ended SIGNOFF PASS. The
-transistor figures simulate the drawn core from its extracted netlist, while the buffer, DAC,
-comparator and kit cells are simulated from their SPICE netlists. The inaccuracy comes from the
+Every figure below comes from `signoff run signoff/ragtempsense.toml` inside `.ci/run`, RUNDATE.
+The transistor figures simulate the core, the buffer, the DAC and the comparator from their
+extracted netlists, while the kit's buffer cells and the routed control are simulated from the
+kit's SPICE netlists. The inaccuracy comes from the
 Python model, whose parameters are block runs of the same corner. The plots are made from that
 run by `make plots` (`ragtempsense/plots.py`).
 
@@ -133,17 +133,19 @@ conversion is read. Low-power mode was converted at tt only.
 
 | Corner, mode | 0 C | 50 C | 100 C | Largest error against 6144·ΔV_EB/V_EB2 |
 |---|---|---|---|---|
-| tt, fast | 437 | 603 | 840 | −0.18 LSB |
-| tt, low-power | 437 | 603 | 840 | −0.22 LSB |
-| ss_cold, fast | 436 | 602 | 838 | −0.63 LSB |
-| ff_hot, fast | 437 | 604 | 842 | −0.64 LSB |
+| tt, fast | 436 | 602 | 839 | −0.93 LSB |
+| tt, low-power | 436 | 602 | 839 | −1.15 LSB |
+| ss_cold, fast | 436 | 601 | 837 | −0.23 LSB |
+| ff_hot, fast | 437 | 603 | 841 | −0.81 LSB |
 
-ΔV_EB is 49.5 mV at 0 C, 58.6 mV at 50 C and 67.8 mV at 100 C at every corner. The model's
-nominal chip, converted against the buffer's output with the comparator's own offset, gives the
-same code within 1 LSB at all nine points (row model_agreement). Five mismatch samples of the
-whole macro at tt convert between −1.6 and +3.1 LSB from 6144·ΔV_EB/V_EB2, because the buffer's
-offset sits in the denominator, and between +0.43 and +0.87 LSB from code + ½ = 6144·ΔV_EB/VREF,
-which is the charge balance itself.
+ΔV_EB is 49.5 mV at 0 C, 58.6 mV at 50 C and 67.7 to 67.8 mV at 100 C at every corner. Every
+code lies below 6144·ΔV_EB/V_EB2, mostly because the drawn comparator's offset after auto-zero
+has a mean of −81 to −117 uV at TOP in fast mode. The model's nominal chip, converted against the
+buffer's output with the comparator's own offset and the DAC's extracted weights, gives the same
+code within 1 LSB at all nine points (row model_agreement). Five mismatch samples of the whole
+macro at tt convert between −4.6 and +3.9 LSB from 6144·ΔV_EB/V_EB2, because the buffer's offset
+sits in the denominator, and between −1.34 and −0.37 LSB from code + ½ = 6144·ΔV_EB/VREF, which
+is the charge balance itself.
 
 ![Code against temperature](datasheet_code.png)
 
@@ -159,9 +161,9 @@ Another draw of the samples moves these figures by up to about 15 % (`doc/notes/
 
 | Corner | Fast mode | Low-power mode | Worst point (fast mode) |
 |---|---|---|---|
-| tt | 0.79 C | 0.78 C | 0 C, mean +0.04 C, σ 0.25 C |
-| ss_cold | 0.77 C | 0.80 C | 0 C, mean +0.07 C, σ 0.23 C |
-| ff_hot | 0.84 C | 0.88 C | 100 C, mean +0.10 C, σ 0.25 C |
+| tt | 0.81 C | 0.89 C | 100 C, mean +0.14 C, σ 0.23 C |
+| ss_cold | 0.74 C | 0.86 C | 0 C, mean +0.04 C, σ 0.23 C |
+| ff_hot | 1.00 C | 1.09 C | 100 C, mean +0.25 C, σ 0.25 C |
 
 The limit is ±2.5 C (3σ), and the stretch goal of ±1.5 C is met too. The plot shows the mean and
 the 3σ band against temperature, one colour a corner.
@@ -175,15 +177,15 @@ pays more than DEM. A pair in DEM mode is one conversion of each phase.
 
 | Reading | Time in fast mode | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| One conversion | 14 us | 0.79 C | 0.77 C | 0.84 C |
-| Mean of four conversions | 56 us | 0.62 C | 0.60 C | 0.71 C |
-| One DEM pair, DEM trim | 28 us | 0.62 C | 0.64 C | 0.73 C |
-| Mean of two DEM pairs, DEM trim | 56 us | 0.60 C | 0.58 C | 0.69 C |
+| One conversion | 14 us | 0.81 C | 0.74 C | 1.00 C |
+| Mean of four conversions | 56 us | 0.72 C | 0.65 C | 0.88 C |
+| One DEM pair, DEM trim | 28 us | 0.74 C | 0.67 C | 0.90 C |
+| Mean of two DEM pairs, DEM trim | 56 us | 0.71 C | 0.63 C | 0.87 C |
 
 Times are ten times longer in low-power mode. The mirror's own part of ΔV_EB, half the difference
 between the two SWAP states at 35 C, has a σ of 47 to 50 uV over the core's samples at the three
 corners. A whole-macro run at tt on a seed with a large mirror mismatch converts the two phases
-10 LSB apart, against 10.1 LSB predicted from the core and buffer alone (row dem_swap).
+10 LSB apart, against 10.3 LSB predicted from the core and buffer alone (row dem_swap).
 
 ### Error budget
 
@@ -193,18 +195,22 @@ end's own curve is the error of a perfect nominal chip.
 
 | Source | 0 C | 100 C | 0 C, DEM | 100 C, DEM |
 |---|---|---|---|---|
-| Noise and quantisation alone | 0.66 C | 0.49 C | 0.52 C | 0.39 C |
-| Sensor mirror | 0.69 C | 0.52 C | 0.51 C | 0.40 C |
-| Rest of the core (mostly the pnp pair) | 0.74 C | 0.62 C | 0.58 C | 0.56 C |
-| pnp process spread | 0.68 C | 0.54 C | 0.53 C | 0.43 C |
-| Buffer offset | 0.68 C | 0.51 C | 0.51 C | 0.40 C |
-| Comparator offset | 0.68 C | 0.51 C | 0.51 C | 0.40 C |
-| Capacitors | 0.69 C | 0.51 C | 0.55 C | 0.41 C |
-| Back end curve | 0.04 C | 0.04 C | 0.04 C | 0.04 C |
+| Noise and quantisation alone | 0.62 C | 0.59 C | 0.46 C | 0.50 C |
+| Sensor mirror | 0.64 C | 0.62 C | 0.47 C | 0.50 C |
+| Rest of the core (mostly the pnp pair) | 0.68 C | 0.72 C | 0.53 C | 0.69 C |
+| pnp process spread | 0.64 C | 0.63 C | 0.49 C | 0.54 C |
+| Buffer offset | 0.63 C | 0.60 C | 0.46 C | 0.52 C |
+| Comparator offset | 0.63 C | 0.64 C | 0.47 C | 0.51 C |
+| Capacitors | 0.64 C | 0.62 C | 0.49 C | 0.51 C |
+| Back end curve | 0.03 C | 0.16 C | 0.03 C | 0.16 C |
 
-The rest of the core, whose σ beyond noise is 0.13 C at 100 C, is the next term to attack, and
-DEM of the mirror does not reach it. The mirror adds 0.06 C of σ at 100 C without DEM and 0.03 C
-with it.
+The rest of the core, whose σ beyond noise is 0.12 C at 100 C, is the next term to attack, and
+DEM of the mirror does not reach it. The mirror adds 0.06 C of σ at 100 C without DEM and under
+0.03 C with it. Every chip now carries a mean error of about +0.15 C at 100 C, which is the
+nominal chip's own (the back end curve's row), against 0.04 C with only the core drawn. The drawn
+comparator's mean offset and the DAC's extracted weights are what changed in the nominal chip.
+Which of them moves the curve has not been separated, and the back end's constants have not been
+refitted.
 
 ![Error budget at tt](datasheet_budget.png)
 
@@ -216,23 +222,29 @@ routed kit-cell transistors, and it stands only when that conversion's code is w
 
 | Mode | Clock | Conversion time | Power | Energy per conversion |
 |---|---|---|---|---|
-| Fast | 1 MHz | 14 us | 81.4 uW | 1.14 nJ |
-| Low-power | 100 kHz | 140 us | 35.5 uW | 4.97 nJ |
+| Fast | 1 MHz | 14 us | 80.9 uW | 1.13 nJ |
+| Low-power | 100 kHz | 140 us | 35.4 uW | 4.95 nJ |
 
 After a 10 us supply ramp, ΔV_EB is within 20 uV and V_EB2 within 0.5 mV of their final values
 13.3 us later at ss_cold (12.9 us at ss_cold and 100 C), inside the 20 us that the host waits. The
 first conversion after that wait at ss_cold is within 0.4 LSB of the settled code at 0 and
-100 C (`doc/crossings.md`). The reference buffer keeps at least 66.5° of phase margin with the
-DAC as its load, and the comparator's offset after auto-zero is at most 0.071 mV (3σ of 40
-samples) with an input noise of at most 27.6 uV.
+100 C (`doc/crossings.md`, a run made before the DAC, comparator and buffer were drawn). The
+drawn reference buffer keeps at least 63.2° of phase margin with the DAC as its load, and the
+drawn comparator's offset after auto-zero is at most 0.204 mV (the mean plus or minus 3σ of 40
+samples) with an input noise of at most 21.9 uV.
 
 ### Area
 
-| Part | Area | Source |
-|---|---|---|
-| Drawn core (PTAT generator, mirror and swap switches, pnp array) | 33,640 um² (150.4 by 223.5 um) | `signoff run signoff/ragtempsense_core.toml`, same CI run |
-| Control, routed on sky130_fd_sc_hd | 4,273 um² die, 1,901 um² in 190 cells | `make flow` in the same CI run |
-| Buffer, DAC and comparator | not drawn; 8,480 um² of MIM plates, 2,010 um² of poly resistors, about 840 um² of gates | sums over the SPICE netlists |
+Each area is the drawn cell's bounding box, as `signoff` reports it in the same CI run.
 
-The macro has not been drawn as a whole. With the other blocks at three times their device area,
-it comes to about 0.072 mm² (33,640 + 4,273 + 3 × 11,330 um²), an estimate and not a drawn figure.
+| Part | Size | Area |
+|---|---|---|
+| Core (PTAT generator, mirror and swap switches, pnp array) | 150.4 by 223.5 um | 33,640 um² |
+| DAC | 118.2 by 106.8 um | 12,625 um² |
+| Comparator | 118.5 by 128.3 um | 15,209 um² |
+| Reference buffer | 48.3 by 44.2 um | 2,136 um² |
+| Control, routed on sky130_fd_sc_hd | | 4,273 um² die, 1,901 um² in 190 cells |
+
+The DAC, comparator and buffer together take 29,970 um², against a goal of 30,000 um², and the
+four analog blocks 63,610 um². The macro has not been assembled yet. Its blocks and control add
+up to 67,883 um², or 0.068 mm², before straps, shields and channels.

@@ -80,3 +80,15 @@ The block measures 118.2 by 106.8 um, 12,625 um², against a goal of 10,000 um²
 with their rings take 9,180 um² at the pitch that capm.11 and the landing set. A crossbar of met3
 tracks below the arrays took 7 um of height until the plate nets moved to met1 under the bottom
 row of dummies.
+
+## What the weight command reads
+
+`python3 -m ragtempsense.dacweights couplings` (bench dac_couplings) and `... weights` (bench
+dac_weights, at each corner's MIM) read the extracted DAC. With TOP and lsb floating and every
+other net driven, each bit's weight is its plate's effective capacitance onto TOP, plus VDD/VREF
+times that of its bit line and driver nets. The DAC's own LSB is the sum of the weights over
+1023. From the extraction above, the worst weight is bit 4 at −0.23 LSB (tt) to −0.27 LSB
+(ff_hot, whose smaller MIM weighs the fixed 11 fF on lsb more), and C_in sits 0.04 to 0.05 %
+above 6144 LSB. Beyond each net's share of the 0.300 fF per unit, TOP sees +0.088 fF to plate7,
+−0.084 fF to plate9, −0.027 fF to lsb and +0.042 fF to bpin, and 0.040 fF to toprstb, the largest
+logic line.
