@@ -47,7 +47,7 @@ gives the same run's results by corner and mode, with plots.
 | model_agreement: model code against the transistor code | ±3 LSB | 1 LSB | tt, 100 C | model against transistors | met |
 | comparator_offset: 3σ of 40 samples, after auto-zero | ±0.6 mV | −0.204 mV | ff_hot, fast | extracted blocks, kit buffers | met |
 | preamp_noise: input-referred, estimated from .noise | 40 uV | 21.9 uV | ff_hot | extracted blocks, kit buffers | met |
-| saturation_margin: least VDS − VDSAT, 40 samples, both SWAP states | ≥ 50 mV | SATMARGIN | ss_cold | extracted blocks, kit buffers | SATSTATUS |
+| saturation_margin: least VDS − VDSAT, 40 samples, both SWAP states | ≥ 50 mV | 98.5 mV | ss_cold | extracted blocks, kit buffers | met |
 | startup: ΔV_EB within 20 uV and V_EB2 within 0.5 mV after a 10 us ramp | 20 us | 13.3 us | ss_cold | extracted core | met |
 | buffer_phase_margin: with the DAC, the comparator and the core's pnp node | ≥ 55° | 63.2° | tt, low-power | extracted blocks, kit buffers | met |
 | power_fast, with the code within ±4 LSB | 200 uW | 80.9 uW | tt | extracted blocks, routed control | met |
@@ -61,10 +61,10 @@ inside the circuit that its bench holds, DRC in KLayout and Magic, LVS in netgen
 
 | Configuration | Row | Limit | Worst figure | Where | Slip caught by lvs |
 |---|---|---|---|---|---|
-| `ragtempsense_core` | core_startup: the drawn core alone | 20 us | CORESTART | ss_cold | three Q2 emitters off VEB2 |
-| `ragtempsense_dac` | dac_code: code at 0 and 100 C, fast mode | ±4 LSB | DACCODE | DACWHERE | the bridge's link to the LSB array left out |
-| `ragtempsense_comparator` | comparator_noise | 40 uV | CMPNOISE | ff_hot | the reset switch of in2n drawn onto in2p |
-| `ragtempsense_buffer` | buffer_drawn_phase_margin, both modes | ≥ 55° | BUFPM | BUFWHERE | XM4's drain landed on the DIO track |
+| `ragtempsense_core` | core_startup: the drawn core alone | 20 us | 13.3 us | ss_cold | three Q2 emitters off VEB2 |
+| `ragtempsense_dac` | dac_code: code at 0 and 100 C, fast mode | ±4 LSB | −1.55 LSB | ff_hot, 0 C | the bridge's link to the LSB array left out |
+| `ragtempsense_comparator` | comparator_noise | 40 uV | 21.9 uV | ff_hot | the reset switch of in2n drawn onto in2p |
+| `ragtempsense_buffer` | buffer_drawn_phase_margin, both modes | ≥ 55° | 63.2° | tt, low-power | XM4's drain landed on the DIO track |
 
 The project adds rows of its own, unlocked, in `signoff/ragtempsense.toml` and
 `signoff/ragtempsense_dac.toml`.
@@ -81,7 +81,7 @@ The project adds rows of its own, unlocked, in `signoff/ragtempsense.toml` and
 | inaccuracy_dem_avg2: the mean of two DEM pairs | 2.5 C | 0.87 C | ff_hot | model |
 | logic_dem_icarus, logic_dem_verilator | 0 | 0, 0 | | RTL |
 | logic_gates: the logic testbench on the routed netlist with the kit's cell models | 0 | 0 | | routed control |
-| dac_weight: worst bit weight against binary | ±0.5 LSB | DACWEIGHT | ff_hot | extracted DAC, no simulation |
+| dac_weight: worst bit weight against binary | ±0.5 LSB | −0.27 LSB (bit 4) | ff_hot | extracted DAC, no simulation |
 | dac_top_plate, dac_top_logic, dac_top_lsb, dac_top_bpin: couplings onto TOP | 0.2, 0.06, 0.1 and 5 fF | 0.088, 0.040, −0.027 and 0.042 fF | one extraction | extracted DAC, no simulation |
 
 The five mismatch samples of the whole macro sit between −4.6 and +3.9 LSB from
@@ -94,14 +94,19 @@ schematic, which the trim absorbs at 35 C. The worst points of the inaccuracy ro
 error of +0.14 C (tt) to +0.25 C (ff_hot) at 100 C, against +0.10 C at most with only the core
 drawn.
 
-RUNLINE
+The figures come from `make test` inside `.ci/run` on a clean clone of commit a008187, with
+`shared/` beside it and an empty HOME, on 8 cores, which exited 0. Every configuration ended
+SIGNOFF PASS: `signoff/ragtempsense.toml` in 8,485 CPU-seconds (1,707 s of wall time), and the
+core's, the DAC's, the comparator's and the buffer's configurations in 32, 554, 36 and 197
+CPU-seconds. `make test` as a whole took 157 CPU-minutes of user time, against a budget of 150
+(`doc/cpu.md`). The planted faults were all caught:
 
 | Fault | Caught by | Figure under the fault |
 |---|---|---|
 | startup_disconnected: the start-up injectors left out, schematic and drawing | startup, and core_startup in the core's configuration | 10⁶ us (no start-up) |
-| code_takes_trial_b0: CODE loaded with the trial B0 | logic_icarus | FAULTLOGIC |
-| swap_tied_low: the core's SWAP tied to VSS in the analog section | dem_swap | FAULTSWAP |
-| pnp_one_against_seven: one Q2 unit wired as a dummy, schematic and drawing | dveb_design, the model's own row at tt | FAULTPNP |
+| code_takes_trial_b0: CODE loaded with the trial B0 | logic_icarus | 1,805 failed checks |
+| swap_tied_low: the core's SWAP tied to VSS in the analog section | dem_swap | ratio 0 |
+| pnp_one_against_seven: one Q2 unit wired as a dummy, schematic and drawing | dveb_design, the model's own row at tt | −6.42 % |
 | pnp_emitters_unconnected, dac_bridge_unlinked, comparator_reset_switch_crossed, buffer_drain_on_dio: layout slips | lvs of each block's configuration | device or net counts that differ |
 
 The least and greatest figure of every row are in `build/signoff/<configuration>/spec/table.md`

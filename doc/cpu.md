@@ -11,6 +11,8 @@ Makefile prints it for each `signoff run`. This page keeps the measured figures.
 | First release, commit baa18ab | 117.8 CPU-min (134 in a second run of the same code) | 0.4 CPU-min | not printed |
 | Commit 128da84 (two faults voided, see `doc/notes/fault-runs.md`) | 94.2 CPU-min | not run | 95.4 CPU-min |
 | Commit b48f408 | 105.7 CPU-min (1,495 s of wall time on 8 cores) | 0.45 CPU-min | 107.5 CPU-min |
+| Commit 6076a76, every block drawn (stopped on a saturation fault, see `doc/notes/headroom-orientation.md`) | 201.0 CPU-min (2,508 s) | not run | not reached |
+| Commit a008187, every block drawn | 141.4 CPU-min (1,707 s) | 0.54 CPU-min | 157.0 CPU-min |
 
 ## By bench
 
@@ -40,8 +42,22 @@ about 9 more CPU-minutes over its nine points. The five mismatch conversions (ro
 conversion_mismatch) add about 3.5 CPU-minutes to the conversion bench, and DEM's proof costs one
 whole-macro run of three conversions and 32 short core runs.
 
+## Block configurations
+
+At commit a008187 the four block configurations took 16.3 CPU-minutes together: the DAC's 9.2
+(six whole-macro conversions for dac_code, and the weight command), the buffer's 3.3 (six loop
+runs), the comparator's 0.6 (three noise runs) and the core's 0.5. Each of them runs DRC, LVS and
+extraction of every cell that its bench holds, which takes under a minute.
+
+The two whole runs of the macro's configuration with every block drawn differ by 60 CPU-minutes
+for the same benches. The first ran while other simulations shared the machine, so its CPU time
+is the less trustworthy. Both are above the 106 CPU-minutes with only the core drawn, and
+`make test` stays above its 150 CPU-minutes (`doc/notes/ci-cpu.md`).
+
 ## Faults
 
 Each planted fault reruns only its row, at that row's corners. The pnp fault reruns the model at
-three corners, about 15 CPU-minutes, which makes it the most expensive. The DEM fault reruns one
+tt alone, about 10 CPU-minutes with the blocks drawn, which makes it the most expensive; it reran
+three corners before it was aimed at the row dveb_design. At commit a008187 the four faults of the
+macro's configuration took 424 s of wall time. The DEM fault reruns one
 dem bench, the start-up fault three start-up runs and the logic fault one logic bench.

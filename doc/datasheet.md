@@ -113,7 +113,8 @@ celsius = backend.temperature(code, delta_0)
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ragtempsense.toml` inside `.ci/run`, RUNDATE.
+Every figure below comes from `signoff run signoff/ragtempsense.toml` inside `.ci/run`, run on a
+clean clone of commit a008187 with an empty HOME on 2026-12-24, which ended SIGNOFF PASS.
 The transistor figures simulate the core, the buffer, the DAC and the comparator from their
 extracted netlists, while the kit's buffer cells and the routed control are simulated from the
 kit's SPICE netlists. The inaccuracy comes from the

@@ -1,11 +1,12 @@
 # CI's CPU time with every block drawn
 
 CI must stay within 150 CPU-minutes. With the DAC, comparator and buffer simulated from their
-extracted netlists, `signoff run signoff/ragtempsense.toml` alone took 12,062 CPU-seconds
-(201 CPU-minutes, 2,508 s of wall time on 8 cores) in `.ci/run` on a clean clone of commit
-6076a76, against 106 at commit b48f408 with only the core drawn. `make test` stopped there on the
-saturation fault described in `doc/notes/headroom-orientation.md`, so the block configurations did
-not run in that clone. This is unmet, and `signoff/pending` says so.
+extracted netlists, `make test` took 9,419 CPU-seconds of user time (157 CPU-minutes, 161 with
+system time) in `.ci/run` on a clean clone of commit a008187, of which
+`signoff run signoff/ragtempsense.toml` took 8,485 (141 CPU-minutes, against 106 at commit b48f408
+with only the core drawn) and the four block configurations 819. An earlier clone of commit
+6076a76, run while other simulations shared the machine, read 201 CPU-minutes for the macro's
+configuration alone. This is unmet, and `signoff/pending` says so.
 
 ## Why the runs grew
 
@@ -30,7 +31,9 @@ transient. Mismatch samples take as long as nominal runs.
 
 ## What is left
 
-At the measured costs the locked rows alone come to about 160 CPU-minutes: twelve conversions
+At the costs measured one run at a time the locked rows alone would come to about 160
+CPU-minutes, more than CI measured for the whole configuration, so those figures are high by a
+third or so: twelve conversions
 (about 24), 160 offset searches (about 59), the model at three corners (about 30), nine agreement
 points (about 17), the power bench (about 20), 40 headroom samples (about 6) and the short benches.
 The project's own rows, the faults and the three block configurations add about 60 more. Meeting
