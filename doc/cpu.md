@@ -44,7 +44,7 @@ whole-macro run of three conversions and 32 short core runs.
 
 ## Block configurations
 
-At commit a008187 the four block configurations took 16.3 CPU-minutes together: the DAC's 9.2
+At commit a008187 the four block configurations took 13.6 CPU-minutes together: the DAC's 9.2
 (six whole-macro conversions for dac_code, and the weight command), the buffer's 3.3 (six loop
 runs), the comparator's 0.6 (three noise runs) and the core's 0.5. Each of them runs DRC, LVS and
 extraction of every cell that its bench holds, which takes under a minute.
