@@ -13,6 +13,7 @@ Makefile prints it for each `signoff run`. This page keeps the measured figures.
 | Commit b48f408 | 105.7 CPU-min (1,495 s of wall time on 8 cores) | 0.45 CPU-min | 107.5 CPU-min |
 | Commit 6076a76, every block drawn (stopped on a saturation fault, see `doc/notes/headroom-orientation.md`) | 201.0 CPU-min (2,508 s) | not run | not reached |
 | Commit a008187, every block drawn | 141.4 CPU-min (1,707 s) | 0.54 CPU-min | 157.0 CPU-min |
+| Commit dc890c7, the same code | 153.8 CPU-min (1,934 s) | 0.53 CPU-min | 172.1 CPU-min |
 
 ## By bench
 
