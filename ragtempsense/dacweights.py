@@ -133,15 +133,8 @@ def capacitors(subcircuits, top, mim_value=mim, path="", nets=None):
     """Every capacitor under top as (net, net, farads, is_mim), nets named from the top."""
     if top not in subcircuits:
         raise ValueError(f"subcircuit {top} is not defined")
-    nets = nets or {}
+    name = netlist.namer(path, nets)
     found = []
-
-    def name(net):
-        if net in nets:
-            return nets[net]
-        if net in ("0", "gnd"):
-            return "0"
-        return f"{path}.{net}" if path else net
 
     for words in subcircuits[top][1]:
         inner = f"{path}.{words[0]}" if path else words[0]

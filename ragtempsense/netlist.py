@@ -66,6 +66,20 @@ def read_subcircuits(texts):
     return subcircuits
 
 
+def namer(path, nets=None):
+    """Name a subcircuit's nets from the top: ports by the nets they meet, ground as 0."""
+    nets = nets or {}
+
+    def name(net):
+        if net in nets:
+            return nets[net]
+        if net in ("0", "gnd"):
+            return "0"
+        return f"{path}.{net}" if path else net
+
+    return name
+
+
 def flatten(subcircuits, top, path="", nets=None, ports=None):
     """List every kit MOSFET under top with its nets named from the top.
 
@@ -74,15 +88,8 @@ def flatten(subcircuits, top, path="", nets=None, ports=None):
     if top not in subcircuits:
         raise ValueError(f"subcircuit {top} is not defined")
     body = subcircuits[top][1]
-    nets = nets or {}
+    name = namer(path, nets)
     devices = []
-
-    def name(net):
-        if net in nets:
-            return nets[net]
-        if net in ("0", "gnd"):
-            return "0"
-        return f"{path}.{net}" if path else net
 
     for words in body:
         if not words[0].startswith("x"):
