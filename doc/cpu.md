@@ -14,6 +14,7 @@ Makefile prints it for each `signoff run`. This page keeps the measured figures.
 | Commit 6076a76, every block drawn (stopped on a saturation fault, see `doc/notes/headroom-orientation.md`) | 201.0 CPU-min (2,508 s) | not run | not reached |
 | Commit a008187, every block drawn | 141.4 CPU-min (1,707 s) | 0.54 CPU-min | 157.0 CPU-min |
 | Commit dc890c7, the same code | 153.8 CPU-min (1,934 s) | 0.53 CPU-min | 172.1 CPU-min |
+| Commit 42a4fdd, the same circuits and benches | 157.6 CPU-min (1,916 s) | 0.50 CPU-min | 175.6 CPU-min |
 
 ## By bench
 
