@@ -36,12 +36,14 @@ Every figure below comes from the CI run named under the tables. Every transisto
 the core, the buffer, the DAC and the comparator from their extracted netlists (Magic,
 capacitance only). The kit's buffer cells between the control and the analog blocks, and the
 routed control in the power bench, are simulated from the kit's SPICE netlists, so `signoff`
-reports the rows that hold them as "met on the schematic". The datasheet, `doc/datasheet.md`,
-gives the same run's results by corner and mode, with plots.
+reports the rows that hold them as "met on the schematic". Simulate the routed control as
+kit-cell transistors (`build/synth/ragtempsense_control_gates.spice`) with `.option trtol=1`,
+because at ngspice's default of 7 its flip-flops lose count while the DAC bits and LATCH switch.
+The datasheet, `doc/datasheet.md`, gives the same run's results by corner and mode, with plots.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run | ±4 LSB | −1.15 LSB | tt, 0 C, low-power | extracted blocks, kit buffers | met |
+| code_typical: code against 6144·ΔV_EB/V_EB2 of the same run, with V_EB1 read 20 ns before TOPRST falls and V_EB2 at the last LATCH rise, where the conversion uses them (an average over the conversion also holds the pnp nodes' recovery from the input capacitor's switching, and gives a ratio that reads low) | ±4 LSB | −1.15 LSB | tt, 0 C, low-power | extracted blocks, kit buffers | met |
 | code_corners: the same at every corner, fast mode | ±4 LSB | −0.93 LSB | tt, 0 C | extracted blocks, kit buffers | met |
 | inaccuracy: 3σ after one trim at 35 C, 0 to 100 C, fast mode | 2.5 C | 1.00 C | ff_hot, 100 C | model | met, and the 1.5 C stretch row too |
 | model_agreement: model code against the transistor code | ±3 LSB | 1 LSB | tt, 100 C | model against transistors | met |

@@ -139,6 +139,10 @@ conversion is read. Low-power mode was converted at tt only.
 | ss_cold, fast | 436 | 601 | 837 | −0.23 LSB |
 | ff_hot, fast | 437 | 603 | 841 | −0.81 LSB |
 
+ΔV_EB and V_EB2 are read where the conversion uses them: V_EB1 20 ns before TOPRST falls and
+V_EB2 at the last LATCH rise. An average of the two over the conversion also holds the pnp
+nodes' recovery from the input capacitor's switching, and gives a ratio that reads low.
+
 ΔV_EB is 49.5 mV at 0 C, 58.6 mV at 50 C and 67.7 to 67.8 mV at 100 C at every corner. Every
 code lies below 6144·ΔV_EB/V_EB2, mostly because the drawn comparator's offset after auto-zero
 has a mean of −81 to −117 uV at TOP in fast mode. The model's nominal chip, converted against the
