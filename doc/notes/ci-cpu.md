@@ -7,7 +7,10 @@ system time) in `.ci/run` on a clean clone of commit a008187, of which
 with only the core drawn) and the four block configurations 819. An earlier clone of commit
 6076a76, run while other simulations shared the machine, read 201 CPU-minutes for the macro's
 configuration alone, and clones of dc890c7 and 42a4fdd, with the same circuits and benches, read 172 and
-176 CPU-minutes for `make test`. This is unmet, and `signoff/pending` says so.
+176 CPU-minutes for `make test`. A clone of ac47f89, with the same circuits and benches, read 425
+CPU-minutes on a machine where the core's configuration alone, with nothing else running, took 66
+CPU-seconds against 30 to 32 in the earlier runs; every configuration took 2.0 to 2.9 times its
+earlier CPU time. This is unmet, and `signoff/pending` says so.
 
 The two clean runs of the same netlists also differ in a few figures by up to 0.6 LSB (dac_code at
 ff_hot, 0 C read −1.55 and then −0.93 LSB at tt as its worst) and 0.03 C (inaccuracy at ff_hot).
