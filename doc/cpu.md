@@ -16,6 +16,7 @@ Makefile prints it for each `signoff run`. This page keeps the measured figures.
 | Commit dc890c7, the same code | 153.8 CPU-min (1,934 s) | 0.53 CPU-min | 172.1 CPU-min |
 | Commit 42a4fdd, the same circuits and benches | 157.6 CPU-min (1,916 s) | 0.50 CPU-min | 175.6 CPU-min |
 | Commit ac47f89, the same circuits and benches, on a machine (Xeon at 2.0 GHz, 8 cores) where the core's configuration alone, with nothing else running, took 66 CPU-s against 30 to 32 before | 385.0 CPU-min (4,670 s) | 1.06 CPU-min | 425.1 CPU-min |
+| Commit f96e205, the same circuits and benches, on the same machine as ac47f89 | 432.2 CPU-min (5,018 s) | 1.25 CPU-min | 479.4 CPU-min |
 
 ## By bench
 

@@ -10,11 +10,15 @@ configuration alone, and clones of dc890c7 and 42a4fdd, with the same circuits a
 176 CPU-minutes for `make test`. A clone of ac47f89, with the same circuits and benches, read 425
 CPU-minutes on a machine where the core's configuration alone, with nothing else running, took 66
 CPU-seconds against 30 to 32 in the earlier runs; every configuration took 2.0 to 2.9 times its
-earlier CPU time. This is unmet, and `signoff/pending` says so.
+earlier CPU time. A clone of f96e205 on the same machine read 479 CPU-minutes. This is unmet, and
+`signoff/pending` says so.
 
 The two clean runs of the same netlists also differ in a few figures by up to 0.6 LSB (dac_code at
 ff_hot, 0 C read −1.55 and then −0.93 LSB at tt as its worst) and 0.03 C (inaccuracy at ff_hot).
-Where the spread comes from has not been found.
+The runs of ac47f89 and f96e205, of the same netlists with the same seeds, read mismatch sample 2
+of conversion_mismatch at −1.34 and −0.34 LSB: one code apart, while the other four samples moved
+by under 0.02 LSB, so that sample's ratio lies near a code edge. Where the spread comes from has
+not been found.
 
 ## Why the runs grew
 
